@@ -1,0 +1,51 @@
+"""nepcorr command line"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from nepcorr.magic import MagicError
+from nepcorr.primitives import DEFAULTS, default_cells
+
+
+def list_cells() -> int:
+    print(f"{'cell':<14} {'footprint':>13}  parameters")
+    for cell in default_cells():
+        print(cell.describe())
+    return 0
+
+
+def build(names: list[str], folder: Path) -> int:
+    unknown = [name for name in names if name not in DEFAULTS]
+    if unknown:
+        print(f"FAIL no primitive named {', '.join(unknown)}", file=sys.stderr)
+        return 1
+    cells = default_cells() if not names else [DEFAULTS[name]() for name in names]
+    for cell in cells:
+        print(f"drawing {cell.cell}", flush=True)
+        try:
+            paths = cell.build(folder)
+        except MagicError as error:
+            print(f"FAIL {error}", file=sys.stderr)
+            return 1
+        print(f"  wrote {paths['mag']}, {paths['gds']} and {paths['spice']}", flush=True)
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m nepcorr")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("list", help="print each default cell, its footprint and parameters")
+    drawing = commands.add_parser("build", help="draw default cells into a build folder")
+    drawing.add_argument("cells", nargs="*", metavar="CELL", help=f"any of {', '.join(DEFAULTS)}")
+    drawing.add_argument("--build", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+    if args.command == "list":
+        return list_cells()
+    return build(args.cells, args.build)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

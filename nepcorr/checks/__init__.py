@@ -1,0 +1,1 @@
+"""Own checks that stand in where sign-off can't judge a cell"""
