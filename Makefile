@@ -25,7 +25,7 @@ layouts: $(PYTHON)
 # Run the unit tests, sign-off, the stand-in checks and the figure comparisons
 test: layouts
 	$(PYTHON) -m pytest
-	signoff run $(CONFIG)
+	signoff run -v $(CONFIG)
 	$(MAKE) check-empty-lvs
 	$(PYTHON) -m pytest -m after_signoff
 
@@ -33,7 +33,7 @@ check-empty-lvs: $(PYTHON)
 	$(PYTHON) -m nepcorr.checks.netlist ptap_ring --build $(BUILD)
 
 signoff: layouts
-	signoff run $(CONFIG)
+	signoff run -v $(CONFIG)
 
 # Copy the locked specification into the project
 lock:

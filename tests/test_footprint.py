@@ -51,3 +51,25 @@ def test_build_of_an_unknown_cell_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "no primitive named nokit" in result.stderr
+
+
+VARIANTS = [
+    DiffPair(device="pmos", cell="pair_pmos"),
+    DiffPair(device="pmos", joined_gates=True, w=4.0, l=0.5, cell="pair_pmos_load"),
+    DiffPair(ring=False, cell="pair_bare"),
+    DiffPair(device="pmos", ring=False, cell="pair_pmos_bare"),
+    SwitchQuad(ring=False, fingers=2, cell="quad_bare"),
+    PTapRing(width=0.54, height=0.54, cell="ring_least"),
+]
+
+
+@pytest.mark.parametrize("cell", VARIANTS, ids=lambda cell: cell.cell)
+def test_footprint_matches_the_gds_that_magic_writes(cell, tmp_path, needs_magic):
+    import klayout.db as db
+
+    print(f"drawing {cell.cell} and reading its GDS bounding box")
+    paths = cell.build(tmp_path)
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    box = layout.top_cell().dbbox()
+    assert cell.footprint_um2 == pytest.approx(box.width() * box.height(), rel=1e-3)

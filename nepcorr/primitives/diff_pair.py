@@ -3,18 +3,20 @@
 from __future__ import annotations
 
 from nepcorr.primitives.base import (
-    ParameterError, Primitive, check_count, check_device, check_kit, check_size,
+    ParameterError, check_count, check_device, check_kit, check_size,
     L_MIN_UM, W_MIN_UM,
 )
 from nepcorr.primitives.rings import TapRing
-from nepcorr.primitives.row import BOTTOM, RING_CLEARANCE, TOP, Finger, MosRow, dummy_side
-from nepcorr.tcl import Rect, Script
+from nepcorr.primitives.row import (
+    BOTTOM, RING_CLEARANCE, TOP, Finger, MosRow, RowPrimitive, dummy_side,
+)
+from nepcorr.tcl import Script
 
 BODY = {"nmos": "VSS", "pmos": "VDD"}
 RING = {"nmos": "p", "pmos": "n"}
 
 
-class DiffPair(Primitive):
+class DiffPair(RowPrimitive):
     """Two devices on one diffusion, in units of two fingers that share a drain."""
 
     cell = "diff_pair"
@@ -75,16 +77,8 @@ class DiffPair(Primitive):
     def ports(self) -> list[str]:
         return ["DA", "DB", *self.gate_ports(), "S", BODY[self.device]]
 
-    def bbox(self) -> Rect:
-        return self.ring.outline() if self.ring else self.row.extent()
-
     def draw(self, script: Script) -> None:
-        self.row.draw(script)
-        if self.ring is not None:
-            self.ring.draw(script)
-        elif self.device == "pmos":
-            script.comment("n-well under the whole pair, which a ring would draw")
-            script.paint("nwell", self.row.extent().grown(0.18))
+        self.draw_row(script)
 
         # Label every port on metal
         index = 1

@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from nepcorr.primitives.base import MODELS, ParameterError
+from nepcorr.primitives.base import MODELS, ParameterError, Primitive
 from nepcorr.tcl import Rect, Script, snap
 
 # Kit generator figures (sky130A.tcl ruleset and device procedures)
@@ -24,6 +24,9 @@ VIA1 = 0.26
 LANDING_HALF_X = 0.16
 TRACK_PITCH = 0.40
 RING_CLEARANCE = 0.34
+IMPLANT_SURROUND = 0.125
+NWELL_SURROUND = 0.18
+NPC_OVER_HEAD = 0.02
 
 TOP, BOTTOM = "top", "bottom"
 
@@ -197,6 +200,30 @@ class MosRow:
             lines.append(f"X{finger.device}_{number} {left} {finger.gate} {right} {body} {model} "
                          f"L={self.l:g} W={self.w:g} nf=1")
         return lines
+
+
+class RowPrimitive(Primitive):
+    """A primitive made of one row of fingers, with an optional tap ring round it."""
+
+    row: MosRow
+    ring = None
+
+    def bbox(self) -> Rect:
+        if self.ring is not None:
+            return self.ring.outline()
+        extent = self.row.extent()
+        if self.row.kind == "pmos":
+            return extent.grown(NWELL_SURROUND)
+        # Magic's nitride poly cut reaches a little past each poly head
+        return extent.grown(IMPLANT_SURROUND, NPC_OVER_HEAD)
+
+    def draw_row(self, script: Script) -> None:
+        self.row.draw(script)
+        if self.ring is not None:
+            self.ring.draw(script)
+        elif self.row.kind == "pmos":
+            script.comment("n-well under the whole row, which a ring would draw")
+            script.paint("nwell", self.row.extent().grown(NWELL_SURROUND))
 
 
 def dummy_side(neighbour: Finger) -> str:

@@ -3,11 +3,13 @@
 from __future__ import annotations
 
 from nepcorr.primitives.base import (
-    Primitive, check_count, check_kit, check_size, L_MIN_UM, W_MIN_UM,
+    check_count, check_kit, check_size, L_MIN_UM, W_MIN_UM,
 )
 from nepcorr.primitives.rings import TapRing
-from nepcorr.primitives.row import BOTTOM, RING_CLEARANCE, TOP, Finger, MosRow, dummy_side
-from nepcorr.tcl import Rect, Script
+from nepcorr.primitives.row import (
+    BOTTOM, RING_CLEARANCE, TOP, Finger, MosRow, RowPrimitive, dummy_side,
+)
+from nepcorr.tcl import Script
 
 # Device, gate, and the strip to its right, for one group of eight fingers.
 # M1 and M2 share SA, M3 and M4 share SB; M1 and M3 drive OUTP, M2 and M4 drive OUTN.
@@ -18,7 +20,7 @@ GROUP = [
 GATE_SIDE = {"LOP": TOP, "LON": BOTTOM}
 
 
-class SwitchQuad(Primitive):
+class SwitchQuad(RowPrimitive):
     """Four NMOS in two cross-coupled pairs on one diffusion, sharing one centroid."""
 
     cell = "switch_quad"
@@ -53,13 +55,8 @@ class SwitchQuad(Primitive):
     def ports(self) -> list[str]:
         return ["LOP", "LON", "SA", "SB", "OUTP", "OUTN", "VSS"]
 
-    def bbox(self) -> Rect:
-        return self.ring.outline() if self.ring else self.row.extent()
-
     def draw(self, script: Script) -> None:
-        self.row.draw(script)
-        if self.ring is not None:
-            self.ring.draw(script)
+        self.draw_row(script)
 
         # Label every port on metal
         bars = self.row.gate_bars()
