@@ -66,3 +66,11 @@ def test_ring_too_small_for_contacts_fails():
     with pytest.raises(ParameterError, match="under the minimum"):
         PTapRing(width=0.53, height=10)
     assert PTapRing(width=0.54, height=0.54).width == 0.54
+
+
+def test_plan_with_crossing_gate_bars_fails():
+    from nepcorr.primitives.row import TOP, Finger, MosRow
+
+    fingers = [Finger("A", "GA", TOP), Finger("B", "GB", TOP), Finger("A", "GA", TOP), Finger("B", "GB", TOP)]
+    with pytest.raises(ParameterError, match="gate metal of GA and GB would touch"):
+        MosRow("nmos", 2.0, 0.5, fingers, ["S", "DA", "S", "DB", "S"], ["DA", "S", "DB"])

@@ -18,6 +18,7 @@ DIFF_SURROUND = 0.06
 GATE_EXTENSION = 0.13
 
 # Own routing figures
+METAL1_SPACING = 0.14
 STRIP_METAL_HALF = 0.115
 PAD_HALF_HEIGHT = 0.115
 VIA1 = 0.26
@@ -64,6 +65,17 @@ class MosRow:
             raise ParameterError(
                 f"w = {w} um is too narrow for {len(tracks)} strap tracks over the fingers; "
                 f"it needs at least {needed:.2f} um")
+
+        self.check_gate_metal()
+
+    def check_gate_metal(self) -> None:
+        """Refuse a plan whose gate bars and dummy ties would touch."""
+        shapes = [(net, rect) for (net, _), rect in self.gate_bars().items()]
+        shapes += [("dummy tie", rect) for rect in self.dummy_ties()]
+        for index, (net, rect) in enumerate(shapes):
+            for other, neighbour in shapes[index + 1:]:
+                if net != other and rect.grown(METAL1_SPACING - 0.001).overlaps(neighbour):
+                    raise ParameterError(f"the gate metal of {net} and {other} would touch in this finger plan")
 
     # Geometry
     def finger_x(self, index: int) -> float:
