@@ -52,6 +52,8 @@ The footprints were printed by `python -m nepcorr list` and agree with the `area
 
 W must be at least 0.42 um and L at least 0.15 um, both on a 0.01 um grid. The source and drain straps run on met2 over the fingers, so W must also fit their tracks on a 0.40 um pitch: 1.06 um for a pair and 1.46 um for a quad. Any other kit than `sky130` is refused.
 
+With `ring=False` a pair or quad has no body tap and no body label. Such a cell is meant to sit inside a ring that the block above draws, and on its own it fails the latch-up rule (LU.2) and the body port's label check.
+
 ## Checks
 
 | check | command | what it shows |
