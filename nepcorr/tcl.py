@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+from nepcorr.magic import guarded
+
 GRID_UM = 0.005
 STAGE_UM = 1000.0
 
@@ -39,10 +41,6 @@ class Rect:
         dy = dx if dy is None else dy
         return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
 
-    def union(self, other: "Rect") -> "Rect":
-        return Rect(min(self.x0, other.x0), min(self.y0, other.y0),
-                    max(self.x1, other.x1), max(self.y1, other.y1))
-
     def marker(self, half: float = 0.05) -> "Rect":
         """A small square at the centre, for a label."""
         x = (self.x0 + self.x1) / 2
@@ -73,10 +71,6 @@ class Script:
     def paint(self, layer: str, rect: Rect) -> None:
         self.add(f"box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
         self.add(f"paint {layer}")
-
-    def erase(self, layer: str, rect: Rect) -> None:
-        self.add(f"box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
-        self.add(f"erase {layer}")
 
     def device(self, kind: str, x: float, y: float, params: dict, reach: Rect) -> None:
         """Call the kit's generator for one device and park it at (x, y) off the staging area.
@@ -110,8 +104,6 @@ class Script:
         self.add(f"port make {index}")
 
     def text(self) -> str:
-        from nepcorr.magic import guarded
-
         body = "\n".join("    " + line if line else "" for line in self.lines)
         return f"# {self.cell}: written by nepcorr\n" + guarded("\n".join([
             "    snap internal",

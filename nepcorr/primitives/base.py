@@ -5,7 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from nepcorr import magic
-from nepcorr.tcl import GRID_UM, Rect, Script
+from nepcorr.tcl import Rect, Script
 
 KITS = ("sky130",)
 DEVICES = ("nmos", "pmos")
@@ -104,8 +104,3 @@ class Primitive:
     def describe(self) -> str:
         values = ", ".join(f"{key}={value}" for key, value in self.parameters().items())
         return f"{self.cell:<14} {self.footprint_um2:>9.2f} um2  {values}"
-
-
-def on_grid(value: float) -> bool:
-    steps = value / GRID_UM
-    return abs(steps - round(steps)) < 1e-6

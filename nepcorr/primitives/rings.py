@@ -33,9 +33,6 @@ class TapRing:
             raise ParameterError(
                 f"ring inside {inner.width} x {inner.height} um is too small for its contacts")
 
-    def metal_outline(self) -> Rect:
-        return self.centre.grown(METAL_WIDTH / 2)
-
     def outline(self) -> Rect:
         """Outer edge of the ring in the GDS that Magic writes.
 
