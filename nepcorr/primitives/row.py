@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 from nepcorr.primitives.base import MODELS, ParameterError, Primitive
+from nepcorr.primitives.rings import IMPLANT_SURROUND, NWELL_SURROUND
 from nepcorr.tcl import Rect, Script, snap
 
 # Kit generator figures (sky130A.tcl ruleset and device procedures)
@@ -25,8 +26,6 @@ VIA1 = 0.26
 LANDING_HALF_X = 0.16
 TRACK_PITCH = 0.40
 RING_CLEARANCE = 0.34
-IMPLANT_SURROUND = 0.125
-NWELL_SURROUND = 0.18
 NPC_OVER_HEAD = 0.02
 
 TOP, BOTTOM = "top", "bottom"
