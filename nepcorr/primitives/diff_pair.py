@@ -6,14 +6,10 @@ from nepcorr.primitives.base import (
     ParameterError, check_count, check_device, check_kit, check_size,
     L_MIN_UM, W_MIN_UM,
 )
-from nepcorr.primitives.rings import TapRing
-from nepcorr.primitives.row import (
-    BOTTOM, RING_CLEARANCE, TOP, Finger, MosRow, RowPrimitive, dummy_side,
-)
+from nepcorr.primitives.row import BOTTOM, TOP, Finger, RowPrimitive, dummy_side
 from nepcorr.tcl import Script
 
 BODY = {"nmos": "VSS", "pmos": "VDD"}
-RING = {"nmos": "p", "pmos": "n"}
 
 
 class DiffPair(RowPrimitive):
@@ -37,8 +33,7 @@ class DiffPair(RowPrimitive):
         if cell:
             self.cell = cell
         self.units = self.unit_sequence()
-        self.row = MosRow(device, self.w, self.l, *self.layout_plan())
-        self.ring = TapRing(RING[device], self.row.extent().grown(RING_CLEARANCE)) if self.has_ring else None
+        self.place(device, self.w, self.l, self.has_ring)
 
     def unit_sequence(self) -> str:
         if not self.pattern or set(self.pattern) - {"A", "B"}:

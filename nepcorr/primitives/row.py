@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 from nepcorr.primitives.base import MODELS, ParameterError, Primitive
-from nepcorr.primitives.rings import IMPLANT_SURROUND, NWELL_SURROUND
+from nepcorr.primitives.rings import IMPLANT_SURROUND, NWELL_SURROUND, TapRing
 from nepcorr.tcl import Rect, Script, snap
 
 # Kit generator figures (sky130A.tcl ruleset and device procedures)
@@ -218,6 +218,16 @@ class RowPrimitive(Primitive):
 
     row: MosRow
     ring = None
+
+    def place(self, kind: str, w: float, l: float, ring: bool) -> None:
+        """Lay out the row from the subclass's plan, and a ring of the body's polarity round it."""
+        self.row = MosRow(kind, w, l, *self.layout_plan())
+        if ring:
+            polarity = "n" if kind == "pmos" else "p"
+            self.ring = TapRing(polarity, self.row.extent().grown(RING_CLEARANCE))
+
+    def layout_plan(self) -> tuple[list[Finger], list[str], list[str]]:
+        raise NotImplementedError
 
     def bbox(self) -> Rect:
         if self.ring is not None:

@@ -5,10 +5,7 @@ from __future__ import annotations
 from nepcorr.primitives.base import (
     check_count, check_kit, check_size, L_MIN_UM, W_MIN_UM,
 )
-from nepcorr.primitives.rings import TapRing
-from nepcorr.primitives.row import (
-    BOTTOM, RING_CLEARANCE, TOP, Finger, MosRow, RowPrimitive, dummy_side,
-)
+from nepcorr.primitives.row import BOTTOM, TOP, Finger, RowPrimitive, dummy_side
 from nepcorr.tcl import Script
 
 # Device, gate, and the strip to its right, for one group of eight fingers.
@@ -35,8 +32,7 @@ class SwitchQuad(RowPrimitive):
         self.has_ring = bool(ring)
         if cell:
             self.cell = cell
-        self.row = MosRow("nmos", self.w, self.l, *self.layout_plan())
-        self.ring = TapRing("p", self.row.extent().grown(RING_CLEARANCE)) if self.has_ring else None
+        self.place("nmos", self.w, self.l, self.has_ring)
 
     def layout_plan(self) -> tuple[list[Finger], list[str], list[str]]:
         fingers: list[Finger] = []
