@@ -5,8 +5,12 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 CONFIG := signoff/nepcorr.toml
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all layouts test check-empty-lvs signoff lock clean
+# Cells whose LVS sign-off can't judge, because they hold no device
+RING_CELLS := ptap_ring nwell_ring
+
+.PHONY: all layouts test check-empty-lvs check-rings signoff lock clean
 
 all: layouts
 
@@ -22,15 +26,27 @@ layouts: $(PYTHON)
 	$(PYTHON) -m nepcorr build --build $(BUILD)
 	$(PYTHON) -m nepcorr list
 
-# Run the unit tests, sign-off, the stand-in checks and the figure comparisons
+# Run the unit tests, sign-off, the own checks and the figure comparisons
 test: layouts
 	$(PYTHON) -m pytest
 	signoff run -v $(CONFIG)
-	$(MAKE) check-empty-lvs
+	$(EMPTY_LVS)
+	$(RINGS)
 	$(PYTHON) -m pytest -m after_signoff
 
-check-empty-lvs: $(PYTHON)
-	$(PYTHON) -m nepcorr.checks.netlist ptap_ring --build $(BUILD)
+EMPTY_LVS = $(PYTHON) -m nepcorr.checks.netlist $(RING_CELLS) --build $(BUILD)
+
+# Run the guard-ring check on the GDS of every default cell
+RINGS = @test -n "$(KLAYOUT_PYTHON)" || { echo "FAIL: set PYTHON_EXE to a Python with the klayout module"; exit 1; }; \
+	cells=$$($(PYTHON) -m nepcorr list --names) || exit 1; \
+	echo "checking the rings of: $$cells"; \
+	$(KLAYOUT_PYTHON) nepcorr/checks/rings.py $$(for cell in $$cells; do echo $(BUILD)/gds/$$cell.gds; done)
+
+check-empty-lvs: layouts
+	$(EMPTY_LVS)
+
+check-rings: layouts
+	$(RINGS)
 
 signoff: layouts
 	signoff run -v $(CONFIG)

@@ -10,7 +10,10 @@ from nepcorr.magic import MagicError
 from nepcorr.primitives import DEFAULTS, default_cells
 
 
-def list_cells() -> int:
+def list_cells(names_only: bool = False) -> int:
+    if names_only:
+        print("\n".join(DEFAULTS))
+        return 0
     print(f"{'cell':<14} {'footprint':>13}  parameters")
     for cell in default_cells():
         print(cell.describe())
@@ -37,13 +40,14 @@ def build(names: list[str], folder: Path) -> int:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m nepcorr")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("list", help="print each default cell, its footprint and parameters")
+    listing = commands.add_parser("list", help="print each default cell, its footprint and parameters")
+    listing.add_argument("--names", action="store_true", help="print only the cell names, one a line")
     drawing = commands.add_parser("build", help="draw default cells into a build folder")
     drawing.add_argument("cells", nargs="*", metavar="CELL", help=f"any of {', '.join(DEFAULTS)}")
     drawing.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
     if args.command == "list":
-        return list_cells()
+        return list_cells(args.names)
     return build(args.cells, args.build)
 
 

@@ -103,9 +103,10 @@ def run(cell: str, script: str, build: Path) -> dict[str, Path]:
     with tempfile.TemporaryDirectory(prefix=f"nepcorr-{cell}-") as scratch:
         folder = Path(scratch)
         prologue = folder / "paths.tcl"
+        # Save by bare name, because Magic names the cell after the path it is saved to
         prologue.write_text(
-            f"set ::nepcorr_mag {{{folder / cell}}}\n"
-            f"set ::nepcorr_gds {{{folder / (cell + '.gds')}}}\n"
+            f"set ::nepcorr_mag {{{cell}}}\n"
+            f"set ::nepcorr_gds {{{cell}.gds}}\n"
             f"source {{{paths['tcl'].resolve()}}}\n"
         )
         batch(cell, prologue, folder, paths["log"])

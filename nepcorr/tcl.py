@@ -10,6 +10,7 @@ STAGE_UM = 1000.0
 DEVICE_GENERATORS = {
     "nmos": "sky130::sky130_fd_pr__nfet_01v8",
     "pmos": "sky130::sky130_fd_pr__pfet_01v8",
+    "mim": "sky130::sky130_fd_pr__cap_mim_m3_1",
 }
 
 
@@ -46,6 +47,13 @@ class Rect:
         x = (self.x0 + self.x1) / 2
         y = (self.y0 + self.y1) / 2
         return Rect(x - half, y - half, x + half, y + half)
+
+    def moved(self, dx: float, dy: float = 0.0) -> "Rect":
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other: "Rect") -> "Rect":
+        return Rect(min(self.x0, other.x0), min(self.y0, other.y0),
+                    max(self.x1, other.x1), max(self.y1, other.y1))
 
     def overlaps(self, other: "Rect") -> bool:
         return (self.x0 < other.x1 and other.x0 < self.x1
@@ -114,3 +122,30 @@ class Script:
             "    save $::nepcorr_mag",
             "    gds write $::nepcorr_gds",
         ]))
+
+
+class Shifted:
+    """Draws into a script with every shape moved by (dx, dy)."""
+
+    def __init__(self, script: Script, dx: float, dy: float = 0.0):
+        self.script = script
+        self.dx = dx
+        self.dy = dy
+
+    def add(self, line: str) -> None:
+        self.script.add(line)
+
+    def comment(self, text: str) -> None:
+        self.script.comment(text)
+
+    def paint(self, layer: str, rect: Rect) -> None:
+        self.script.paint(layer, rect.moved(self.dx, self.dy))
+
+    def device(self, kind: str, x: float, y: float, params: dict, reach: Rect) -> None:
+        self.script.device(kind, x + self.dx, y + self.dy, params, reach)
+
+    def unstage(self, area: Rect) -> None:
+        self.script.unstage(area.moved(self.dx, self.dy))
+
+    def port(self, name: str, layer: str, rect: Rect, index: int) -> None:
+        self.script.port(name, layer, rect.moved(self.dx, self.dy), index)

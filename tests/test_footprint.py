@@ -5,7 +5,8 @@ import sys
 
 import pytest
 
-from nepcorr.primitives import DiffPair, PTapRing, SwitchQuad
+from conftest import gds_area
+from nepcorr.primitives import CascodeMirror, DiffPair, NWellRing, PTapRing, ResetSwitch, SwitchQuad, default_cells
 from nepcorr.primitives.row import finger_pitch
 
 
@@ -35,15 +36,17 @@ def test_footprint_grows_with_fingers_by_the_pitch():
 
 def test_ring_footprint_by_hand():
     assert PTapRing().footprint_um2 == pytest.approx((10 + 2 * (0.115 + 0.21)) ** 2)
+    # The n-well reaches 0.18 um past the tap, where the p+ implant reaches 0.125 um
+    assert NWellRing().footprint_um2 == pytest.approx((10 + 2 * (0.115 + 0.085 + 0.18)) ** 2)
 
 
 def test_list_prints_every_default_cell():
     out = subprocess.run([sys.executable, "-m", "nepcorr", "list"], capture_output=True, text=True,
                          check=True).stdout
-    for cell in (DiffPair(), SwitchQuad(), PTapRing()):
+    for cell in default_cells():
         line = next(row for row in out.splitlines() if row.startswith(cell.cell + " "))
         assert f"{cell.footprint_um2:.2f} um2" in line
-        assert "w=" in line or "width=" in line
+        assert "w=" in line or "width=" in line or "wn=" in line
 
 
 def test_build_of_an_unknown_cell_fails(tmp_path):
@@ -60,16 +63,15 @@ VARIANTS = [
     DiffPair(device="pmos", ring=False, cell="pair_pmos_bare"),
     SwitchQuad(ring=False, fingers=2, cell="quad_bare"),
     PTapRing(width=0.54, height=0.54, cell="ring_least"),
+    NWellRing(width=0.54, height=0.54, cell="nwell_least"),
+    CascodeMirror(device="nmos", cascode=False, ref_fingers=2, out_fingers=4, cell="mirror_tail"),
+    CascodeMirror(ring=False, ref_fingers=2, out_fingers=4, cell="mirror_bare"),
+    ResetSwitch(kind="nmos", cell="switch_nmos"),
+    ResetSwitch(kind="pmos", wp=8.0, fingers=4, cell="switch_pmos"),
 ]
 
 
 @pytest.mark.parametrize("cell", VARIANTS, ids=lambda cell: cell.cell)
 def test_footprint_matches_the_gds_that_magic_writes(cell, tmp_path, needs_magic):
-    import klayout.db as db
-
-    print(f"drawing {cell.cell} and reading its GDS bounding box")
-    paths = cell.build(tmp_path)
-    layout = db.Layout()
-    layout.read(str(paths["gds"]))
-    box = layout.top_cell().dbbox()
-    assert cell.footprint_um2 == pytest.approx(box.width() * box.height(), rel=1e-3)
+    _, area = gds_area(cell, tmp_path)
+    assert cell.footprint_um2 == pytest.approx(area, rel=1e-3)

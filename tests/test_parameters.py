@@ -2,10 +2,10 @@
 
 import pytest
 
-from nepcorr.primitives import DiffPair, ParameterError, PTapRing, SwitchQuad
+from nepcorr.primitives import CascodeMirror, DiffPair, NWellRing, ParameterError, PTapRing, SwitchQuad
 
 
-@pytest.mark.parametrize("factory", [DiffPair, SwitchQuad])
+@pytest.mark.parametrize("factory", [DiffPair, SwitchQuad, CascodeMirror])
 def test_width_just_under_minimum_fails(factory):
     print(f"trying w = 0.41 um on {factory.__name__}")
     with pytest.raises(ParameterError, match="w = 0.41 um is under the minimum of 0.42"):
@@ -20,7 +20,7 @@ def test_width_at_minimum_is_checked_against_tracks():
         DiffPair(w=1.05)
 
 
-@pytest.mark.parametrize("factory", [DiffPair, SwitchQuad])
+@pytest.mark.parametrize("factory", [DiffPair, SwitchQuad, CascodeMirror])
 def test_length_just_under_minimum_fails(factory):
     with pytest.raises(ParameterError, match="l = 0.14 um is under the minimum of 0.15"):
         factory(l=0.14)
@@ -38,12 +38,13 @@ def test_size_off_grid_fails():
         DiffPair(w=2.005)
 
 
-def test_unknown_device_fails():
+@pytest.mark.parametrize("factory", [DiffPair, CascodeMirror])
+def test_unknown_device_fails(factory):
     with pytest.raises(ParameterError, match="device 'nokit' is not one of nmos, pmos"):
-        DiffPair(device="nokit")
+        factory(device="nokit")
 
 
-@pytest.mark.parametrize("factory", [DiffPair, SwitchQuad, PTapRing])
+@pytest.mark.parametrize("factory", [DiffPair, SwitchQuad, CascodeMirror, PTapRing, NWellRing])
 def test_unknown_kit_fails(factory):
     with pytest.raises(ParameterError, match="kit 'nokit' is not supported"):
         factory(kit="nokit")
@@ -62,10 +63,11 @@ def test_non_numeric_size_fails():
         SwitchQuad(fingers=4.0)
 
 
-def test_ring_too_small_for_contacts_fails():
+@pytest.mark.parametrize("factory", [PTapRing, NWellRing])
+def test_ring_too_small_for_contacts_fails(factory):
     with pytest.raises(ParameterError, match="under the minimum"):
-        PTapRing(width=0.53, height=10)
-    assert PTapRing(width=0.54, height=0.54).width == 0.54
+        factory(width=0.53, height=10)
+    assert factory(width=0.54, height=0.54).width == 0.54
 
 
 def test_plan_with_crossing_gate_bars_fails():

@@ -2,19 +2,8 @@
 
 from collections import Counter
 
-from nepcorr.checks.netlist import read_subcircuit
-from nepcorr.primitives import DiffPair, PTapRing, SwitchQuad
-
-
-def devices(cell):
-    circuit = read_subcircuit(cell.spice(), cell.cell)
-    rows = []
-    for line in circuit.devices:
-        words = line.split()
-        params = dict(word.split("=") for word in words[6:])
-        rows.append({"name": words[0], "d": words[1], "g": words[2], "s": words[3],
-                     "b": words[4], "model": words[5], **params})
-    return circuit, rows
+from conftest import devices
+from nepcorr.primitives import DiffPair, NWellRing, PTapRing, SwitchQuad
 
 
 def test_diff_pair_ports_and_sizes():
@@ -89,6 +78,7 @@ def test_quad_devices_share_one_centroid():
 
 
 def test_ring_netlist_has_only_its_port():
-    circuit, rows = devices(PTapRing())
-    assert circuit.ports == ["VSS"]
-    assert rows == []
+    for ring, port in ((PTapRing(), "VSS"), (NWellRing(), "VDD")):
+        circuit, rows = devices(ring)
+        assert circuit.ports == [port]
+        assert rows == []

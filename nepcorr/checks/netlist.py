@@ -80,26 +80,30 @@ def compare_without_devices(schematic: Subcircuit, layout: Subcircuit) -> list[s
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         description="Extract a cell without devices with Magic and match it against its schematic")
-    parser.add_argument("cell")
+    parser.add_argument("cells", nargs="+", metavar="cell")
     parser.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
+    failed = [cell for cell in args.cells if not check_cell(cell, args.build)]
+    return 1 if failed else 0
 
-    schematic_path = args.build / "spice" / f"{args.cell}.spice"
+
+def check_cell(cell: str, build: Path) -> bool:
+    schematic_path = build / "spice" / f"{cell}.spice"
     try:
-        print(f"extracting {args.cell} with Magic", flush=True)
-        extracted = magic.extract(args.cell, args.build)
-        schematic = read_subcircuit(schematic_path.read_text(), args.cell)
-        layout = read_subcircuit(extracted.read_text(), args.cell)
+        print(f"extracting {cell} with Magic", flush=True)
+        extracted = magic.extract(cell, build)
+        schematic = read_subcircuit(schematic_path.read_text(), cell)
+        layout = read_subcircuit(extracted.read_text(), cell)
     except (OSError, NetlistError, magic.MagicError) as error:
-        print(f"FAIL {args.cell}: {error}")
-        return 1
+        print(f"FAIL {cell}: {error}")
+        return False
     problems = compare_without_devices(schematic, layout)
     for problem in problems:
-        print(f"FAIL {args.cell}: {problem}")
+        print(f"FAIL {cell}: {problem}")
     if problems:
-        return 1
-    print(f"PASS {args.cell}: ports {' '.join(layout.ports)} match, and neither view holds a device")
-    return 0
+        return False
+    print(f"PASS {cell}: ports {' '.join(layout.ports)} match, and neither view holds a device")
+    return True
 
 
 if __name__ == "__main__":

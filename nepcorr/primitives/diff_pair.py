@@ -6,7 +6,7 @@ from nepcorr.primitives.base import (
     ParameterError, check_count, check_device, check_kit, check_size,
     L_MIN_UM, W_MIN_UM,
 )
-from nepcorr.primitives.row import BOTTOM, TOP, Finger, RowPrimitive, dummy_side
+from nepcorr.primitives.row import BOTTOM, TOP, Finger, RowPrimitive, with_end_dummies
 from nepcorr.tcl import Script
 
 BODY = {"nmos": "VSS", "pmos": "VDD"}
@@ -51,14 +51,13 @@ class DiffPair(RowPrimitive):
 
     def layout_plan(self) -> tuple[list[Finger], list[str], list[str]]:
         fingers: list[Finger] = []
-        strips = ["S", "S"]
+        strips = ["S"]
         for unit in self.units:
             side = TOP if (self.joined_gates or unit == "A") else BOTTOM
             fingers += [Finger(unit, self.gate_net(unit), side), Finger(unit, self.gate_net(unit), side)]
             strips += [f"D{unit}", "S"]
-        left = Finger("D", "S", dummy_side(fingers[0]), dummy=True)
-        right = Finger("D", "S", dummy_side(fingers[-1]), dummy=True)
-        return [left] + fingers + [right], strips + ["S"], ["DA", "S", "DB"]
+        fingers, strips = with_end_dummies(fingers, strips, "S")
+        return fingers, strips, ["DA", "S", "DB"]
 
     def parameters(self) -> dict:
         return {

@@ -79,10 +79,10 @@ class TapRing:
         return Rect(middle - 0.1, c.y0 - 0.1, middle + 0.1, c.y0 + 0.1)
 
 
-class PTapRing(Primitive):
-    """A closed p+ tap ring tied to VSS, sized by its clear inside."""
+class RingPrimitive(Primitive):
+    """A closed tap ring on its own, sized by its clear inside."""
 
-    cell = "ptap_ring"
+    polarity = "p"
 
     def __init__(self, width: float = 10.0, height: float = 10.0, kit: str = "sky130",
                  cell: str | None = None):
@@ -92,20 +92,34 @@ class PTapRing(Primitive):
         self.height = check_size("height", height, MIN_INNER)
         if cell:
             self.cell = cell
-        self.ring = TapRing("p", Rect(0, 0, self.width, self.height))
+        self.ring = TapRing(self.polarity, Rect(0, 0, self.width, self.height))
 
     def parameters(self) -> dict:
         return {"width": self.width, "height": self.height}
 
     def ports(self) -> list[str]:
-        return ["VSS"]
+        return [self.ring.net]
 
     def bbox(self) -> Rect:
         return self.ring.outline()
 
     def draw(self, script: Script) -> None:
         self.ring.draw(script)
-        script.port("VSS", "m1", self.ring.label_rect(), 1)
+        script.port(self.ring.net, "m1", self.ring.label_rect(), 1)
 
     def spice_body(self) -> list[str]:
         return []
+
+
+class PTapRing(RingPrimitive):
+    """A closed p+ tap ring tied to VSS."""
+
+    cell = "ptap_ring"
+    polarity = "p"
+
+
+class NWellRing(RingPrimitive):
+    """A closed n+ tap ring in n-well, tied to VDD."""
+
+    cell = "nwell_ring"
+    polarity = "n"

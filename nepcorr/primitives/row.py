@@ -121,9 +121,22 @@ class MosRow:
 
     # Drawing
     def draw(self, script: Script) -> None:
+        self.stage(script)
+        script.unstage(self.staged_area())
+        self.finish(script)
+
+    def staged_area(self) -> Rect:
+        return self.extent().grown(1.0)
+
+    def stage(self, script: Script) -> None:
+        """Draw every finger with the kit's generator and park it off the staging area.
+
+        The generator draws at the origin, so a row drawn next to another one must
+        stage its fingers before any row is moved back into place.
+        """
         script.comment("fingers from the kit's generator")
         gate_to_diffcont = snap((self.pitch - self.l) / 2)
-        reach = Rect(-self.pitch, -self.head_y - 1.0, self.pitch, self.head_y + 1.0)
+        reach = Rect(-self.pitch - 1.0, -self.head_y - 1.0, self.pitch + 1.0, self.head_y + 1.0)
         for index, finger in enumerate(self.fingers):
             params = {
                 "w": self.w, "l": self.l, "nf": 1, "m": 1, "guard": 0,
@@ -132,8 +145,8 @@ class MosRow:
                 "gate_to_diffcont": gate_to_diffcont,
             }
             script.device(self.kind, self.finger_x(index), self.generator_offset(finger), params, reach)
-        script.unstage(self.extent().grown(1.0))
 
+    def finish(self, script: Script) -> None:
         self.draw_heads(script)
         self.draw_dummy_ties(script)
         self.draw_straps(script)
@@ -192,6 +205,9 @@ class MosRow:
     def draw_straps(self, script: Script) -> None:
         script.comment("strap every strip to its net's met2 track")
         for index, net in enumerate(self.strips):
+            # Leave inner nodes of a stack on their own strip
+            if net not in self.tracks:
+                continue
             x, y = self.strip_x(index), self.track_y(net)
             script.paint("m1", Rect(x - LANDING_HALF_X, y - VIA1 / 2, x + LANDING_HALF_X, y + VIA1 / 2))
             script.paint("via1", Rect(x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2))
@@ -250,3 +266,10 @@ class RowPrimitive(Primitive):
 def dummy_side(neighbour: Finger) -> str:
     """Put an end dummy's gate contact on the side its neighbour leaves free."""
     return BOTTOM if neighbour.side == TOP else TOP
+
+
+def with_end_dummies(fingers: list[Finger], strips: list[str], source: str) -> tuple[list[Finger], list[str]]:
+    """Add an off dummy at each end of a row, its gate and outer strip on the source."""
+    left = Finger("D", source, dummy_side(fingers[0]), dummy=True)
+    right = Finger("D", source, dummy_side(fingers[-1]), dummy=True)
+    return [left] + fingers + [right], [source] + strips + [source]

@@ -5,7 +5,7 @@ from __future__ import annotations
 from nepcorr.primitives.base import (
     check_count, check_kit, check_size, L_MIN_UM, W_MIN_UM,
 )
-from nepcorr.primitives.row import BOTTOM, TOP, Finger, RowPrimitive, dummy_side
+from nepcorr.primitives.row import BOTTOM, TOP, Finger, RowPrimitive, with_end_dummies
 from nepcorr.tcl import Script
 
 # Device, gate, and the strip to its right, for one group of eight fingers.
@@ -36,14 +36,13 @@ class SwitchQuad(RowPrimitive):
 
     def layout_plan(self) -> tuple[list[Finger], list[str], list[str]]:
         fingers: list[Finger] = []
-        strips = ["SA", "SA"]
+        strips = ["SA"]
         for _ in range(self.fingers // 2):
             for device, gate, right in GROUP:
                 fingers.append(Finger(device, gate, GATE_SIDE[gate]))
                 strips.append(right)
-        left = Finger("D", "SA", dummy_side(fingers[0]), dummy=True)
-        right = Finger("D", "SA", dummy_side(fingers[-1]), dummy=True)
-        return [left] + fingers + [right], strips + ["SA"], ["OUTP", "SA", "SB", "OUTN"]
+        fingers, strips = with_end_dummies(fingers, strips, "SA")
+        return fingers, strips, ["OUTP", "SA", "SB", "OUTN"]
 
     def parameters(self) -> dict:
         return {"w": self.w, "l": self.l, "fingers": self.fingers, "ring": self.has_ring}

@@ -1,12 +1,12 @@
 # nepcorr
 
-nepcorr is a Python library that writes Magic Tcl for compact, matched analog primitives on SKY130 1.8 V devices, and the blocks built from them. Every device comes from the kit's own Magic generators (`sky130::sky130_fd_pr__nfet_01v8_draw` and `sky130::sky130_fd_pr__pfet_01v8_draw`), which the Tcl of a primitive calls finger by finger. The primitive then joins the fingers on li, met1 and met2, draws its guard ring, and labels its ports on metal. Its SPICE netlist is written from its parameters, never from its layout, so LVS compares two independent views.
+nepcorr is a Python library that writes Magic Tcl for compact, matched analog primitives on SKY130 1.8 V devices, and the blocks built from them. Every device comes from the kit's own Magic generators (`sky130::sky130_fd_pr__nfet_01v8_draw`, `sky130::sky130_fd_pr__pfet_01v8_draw` and `sky130::sky130_fd_pr__cap_mim_m3_1_draw`), which the Tcl of a primitive calls finger by finger or unit by unit. The primitive then joins them on li and metal, draws its guard ring, and labels its ports on metal. Its SPICE netlist is written from its parameters, never from its layout, so LVS compares two independent views.
 
 The first block built from the library is an integrating correlator for an impulse-radio receiver. It is not drawn yet, and `signoff/pending` lists what is still open.
 
 ## Getting started
 
-You need the machine's EDA tools on `PATH` (Magic, Netgen, KLayout, ngspice), `PDK_ROOT` pointing at a kit folder with `sky130A`, Python 3.11, and the sign-off command `signoff`. The project uses `signoff` as its sign-off tool and does not ship it.
+You need the machine's EDA tools on `PATH` (Magic, Netgen, KLayout, ngspice), `PDK_ROOT` pointing at a kit folder with `sky130A`, Python 3.11, `PYTHON_EXE` naming a Python with the `klayout` module, and the sign-off command `signoff`. The project uses `signoff` as its sign-off tool and does not ship it.
 
 Two commands set up and check everything:
 
@@ -25,9 +25,13 @@ Each primitive is a class with its parameters, `magic_tcl()`, `spice()` and `foo
 | --- | --- | --- | --- |
 | `diff_pair` | `DiffPair` | NMOS, W = 2 um, L = 0.15 um, 4 fingers a device, ABBA, p-tap ring | 27.03 |
 | `switch_quad` | `SwitchQuad` | NMOS, W = 1.5 um, L = 0.5 um, 4 fingers a device, p-tap ring | 58.77 |
+| `cascode_mirror` | `CascodeMirror` | PMOS with cascodes, W = 1.5 um, L = 1 um, 2 reference and 12 output fingers (1:6), n-tap ring | 158.08 |
+| `reset_switch` | `ResetSwitch` | transmission gate, PMOS 4 um and NMOS 2 um, L = 0.15 um, half-size dummies, both rings | 31.93 |
+| `mim_array` | `MimArray` | 2 by 2 units of 4 um by 4 um, anti-parallel halves | 145.08 |
 | `ptap_ring` | `PTapRing` | 10 um by 10 um inside | 113.42 |
+| `nwell_ring` | `NWellRing` | 10 um by 10 um inside | 115.78 |
 
-The footprints were printed by `python -m nepcorr list` and agree with the `area_um2` figures of `signoff run signoff/nepcorr.toml`.
+The footprints were printed by `python -m nepcorr list`, and `make test` compares each with the `area_um2` figure of `signoff run signoff/nepcorr.toml` to within 1%.
 
 ### Differential pair
 
@@ -44,24 +48,68 @@ The footprints were printed by `python -m nepcorr list` and agree with the `area
 
 `SwitchQuad(w=1.5, l=0.5, fingers=4, ring=True)` draws four NMOS in two cross-coupled pairs. M1 (LOP) and M2 (LON) share the source SA, M3 (LON) and M4 (LOP) share SB, M1 and M3 drive OUTP, and M2 and M4 drive OUTN. One group of eight fingers is M1 M3 M4 M2 M2 M4 M3 M1, in which every strip of diffusion is shared, and the groups repeat so that all four devices keep one centroid. LOP is contacted on the top bar and LON on the bottom one. The ports are LOP, LON, SA, SB, OUTP, OUTN and VSS.
 
-### P-tap ring
+### Cascode mirror
 
-`PTapRing(width=10.0, height=10.0)` draws a closed p+ tap ring with contacts through li to met1, tied to VSS, round a clear inside of the given size. The pair and the quad draw the same ring round their devices, 0.34 um clear of diffusion and poly.
+`CascodeMirror(device="pmos", w=1.5, l=1.0, ref_fingers=2, out_fingers=12, cascode=True, ring=True)` draws a reference and an output branch on one diffusion. The ratio is `out_fingers / ref_fingers`, and both counts must be even, because the unit of the row is two fingers that share a drain. The reference units are spread mirror-symmetrically among the output units (OOOROOO for 1:6), so both branches share one centroid. A ratio that can't be placed that way, such as 1:5, is refused, and 2:10 draws it instead.
+
+With cascodes each unit is a stack of four fingers (S, mirror, inner node, cascode, drain, cascode, inner node, mirror, S), and every finger has the same W and L. The mirror gates are tied to IN on met2, so the reference is diode-connected at the top of its cascode, and the cascode gates come out at VC for a bias branch to set. Without cascodes IN is the diode-connected drain of the reference. The tail mirror is drawn without cascodes and the bleed sources with them.
+
+| port | description |
+| --- | --- |
+| IN | reference current input, tied to the mirror gates, on met2 |
+| OUT | output drain, on met2 |
+| VC | cascode gates, on met1 (only with cascodes) |
+| S | common source, on met2 |
+| VDD or VSS | body, the ring's met1 |
+
+### Reset switch
+
+`ResetSwitch(kind="tgate", wn=2.0, wp=4.0, l=0.15, fingers=2)` draws an NMOS, a PMOS or a transmission-gate switch between A and B, which is on while CLK is high and CLKB low. Each device is split into `fingers` fingers, and each node carries a dummy of half the device's width with its source and drain shorted to that node. The dummies take the complementary clock, so they take back the channel charge that the switch injects when it opens. One row reads A, dummy, A, switch, B, dummy, B, switch, A. The NMOS half sits in a p-tap ring and the PMOS half in an n-tap ring beside it, and met2 joins A, B and each clock across both.
+
+| port | description |
+| --- | --- |
+| A, B | switched nodes, on met2 |
+| CLK | NMOS gate and PMOS dummies, on met1 |
+| CLKB | PMOS gate and NMOS dummies, on met1 |
+| VDD, VSS | n-well and substrate rings, on met1 |
+
+A finger must carry two met2 tracks, so W / `fingers` must be at least 0.66 um (1.32 um for the default two fingers) and must fall on the 0.01 um grid.
+
+At tt and 27 °C, with CLK at 1.8 V and both ends at 1.2 V, the default switch has an on-resistance of 2266 ohm in ngspice and 2152 ohm by the closed-form triode model of `nepcorr.analysis.switch`, which reads every figure from the kit's model cards. The PMOS half carries all of it there, because the NMOS has only 0.6 V of gate drive against a threshold of 0.92 V with its body 1.2 V below the source. `tests/test_switch_ron.py` holds the two within 25% and shows that a switch of half the width falls outside that band in both directions.
+
+### MiM capacitor array
+
+`MimArray(w=4.0, l=4.0, columns=2, rows=2, anti_parallel=True)` places unit `sky130_fd_pr__cap_mim_m3_1` capacitors, each drawn by the kit's generator, in an array that is routed on met4. With `anti_parallel=True` each unit is in the same half as its mirror image through the array's centre, and the two halves are joined top to bottom plate the opposite way round, so the floating capacitor between A and B looks the same from both ports and both halves share one centroid. The unit count must then be a multiple of 4. With `anti_parallel=False` every top plate is on A.
+
+The kit's figures of 2 fF/um2 and 0.19 fF/um give 35.0 fF for each default unit and 140.2 fF between A and B, and ngspice reads 137.8 fF at tt. Extraction adds about 11 fF of wiring between A and B. Units sit 1.14 um apart, which the capm-to-met3 spacing of 1.34 um sets. The ports A and B are labelled on met4.
+
+### Guard rings
+
+`PTapRing(width=10.0, height=10.0)` draws a closed p+ tap ring with contacts through li to met1, tied to VSS, round a clear inside of the given size. `NWellRing` draws the same ring in n+ tap over an n-well that fills it and reaches 0.18 um past the tap, tied to VDD. The pair, the quad, the mirror and the switch draw the same rings round their devices, 0.34 um clear of diffusion and poly.
 
 ### Limits of the parameters
 
-W must be at least 0.42 um and L at least 0.15 um, both on a 0.01 um grid. The source and drain straps run on met2 over the fingers, so W must also fit their tracks on a 0.40 um pitch: 1.06 um for a pair and 1.46 um for a quad. Any other kit than `sky130` is refused.
+W must be at least 0.42 um and L at least 0.15 um, both on a 0.01 um grid. The source and drain straps run on met2 over the fingers, so W must also fit their tracks on a 0.40 um pitch: 1.06 um for a pair or a mirror, 1.46 um for a quad and 0.66 um for a switch finger. A MiM unit is 2 um to 30 um on each side. Any other kit than `sky130` is refused.
 
-With `ring=False` a pair or quad has no body tap and no body label. Such a cell is meant to sit inside a ring that the block above draws, and on its own it fails the latch-up rule (LU.2) and the body port's label check.
+With `ring=False` a pair, quad or mirror has no body tap and no body label. Such a cell is meant to sit inside a ring that the block above draws, and on its own it fails the latch-up rule (LU.2) and the body port's label check.
 
 ## Checks
 
 | check | command | what it shows |
 | --- | --- | --- |
-| sign-off | `signoff run signoff/nepcorr.toml` | DRC in Magic's and KLayout's full rules, LVS, extraction, and the specification rows |
-| deviceless LVS | `make check-empty-lvs` | the ring's extracted ports match its schematic and neither view holds a device, because `signoff`'s LVS refuses a schematic without devices |
-| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints and Magic's failure handling |
+| sign-off | `signoff run signoff/nepcorr.toml` | DRC in Magic's and KLayout's full rules, LVS, extraction, the specification rows and the planted faults |
+| guard rings | `make check-rings` | every tap ring is a closed loop of tap with contacts up to met1, on VSS (p-tap) or VDD (n-tap), and every MOS diffusion sits inside a ring of its polarity |
+| deviceless LVS | `make check-empty-lvs` | each ring's extracted ports match its schematic and neither view holds a device, because `signoff`'s LVS refuses a schematic without devices |
+| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance and the MiM capacitance |
 | figures | `.venv/bin/python -m pytest -m after_signoff` | each footprint against sign-off's `area_um2` |
+
+The guard-ring check is `nepcorr/checks/rings.py`, in KLayout Python. It runs under `$PYTHON_EXE`, so set that to a Python with the `klayout` module. It prints one line for each ring and each MOS diffusion that it found, and fails on a missing or unreadable GDS.
+
+Sign-off plants one fault of its own in a copy of the project.
+
+| fault | patch | must fail |
+| --- | --- | --- |
+| `ring_segment` | `tests/faults/ring_segment.patch` leaves the left segment out of every tap ring | `make check-rings`, with "ring is open" |
 
 `make lock` copies the locked specification into `signoff/`. Never edit `signoff/nepcorr.limits.toml`, because sign-off compares it with the lock.
 
@@ -69,7 +117,7 @@ With `ring=False` a pair or quad has no body tap and no body label. Such a cell 
 
 | folder | contents |
 | --- | --- |
-| `nepcorr/` | the package: `tcl.py` and `magic.py` run Magic, `primitives/` holds the cells, `checks/` the own checks |
+| `nepcorr/` | the package: `tcl.py` and `magic.py` run Magic, `primitives/` holds the cells, `checks/` the own checks, `analysis/` the hand calculations |
 | `signoff/` | `nepcorr.toml`, the locked `nepcorr.limits.toml`, and `pending` |
 | `doc/` | the design review table |
 | `tests/` | pytest tests, `cases/` for the project's own inputs, `fixtures/` for files from elsewhere, `faults/` for planted faults |
