@@ -247,4 +247,4 @@ def test_length_under_every_bin_fails():
 
 def test_unknown_model_fails():
     with pytest.raises(SwitchError, match="not a subcircuit"):
-        hand_calculation("sky130_fd_pr__pfet_01v9", 4.0, 0.15, 2, 0.0, 1.2, 1.8)
+        hand_calculation("sky130_fd_pr__nokit", 4.0, 0.15, 2, 0.0, 1.2, 1.8)

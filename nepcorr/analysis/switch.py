@@ -27,6 +27,7 @@ TEMP_C = 27.0
 VCM = 1.2
 VDD = 1.8
 STEP_V = 1e-3
+TIMEOUT_S = 600
 
 # Allowed deviation of the hand R_on from ngspice's, a fraction of the simulated figure
 TOLERANCE = 0.25
@@ -770,7 +771,10 @@ def simulate_ron(netlists: Mapping[str, str], run_dir: str | Path | None = None,
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     command = [ngspice, "-b", "-n", "-D", "num_threads=1", "-D", "ng_nomodcheck", deck.name]
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment,
+                                stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise SwitchError(f"ngspice did not finish in {TIMEOUT_S} s in {folder}") from error
     except OSError as error:
         raise SwitchError(f"can't run {ngspice}: {error}") from error
     log = result.stdout + result.stderr
