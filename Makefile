@@ -10,9 +10,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 # Cells whose LVS sign-off can't judge, because they hold no device
 RING_CELLS := ptap_ring nwell_ring
 
-.PHONY: all layouts test check-empty-lvs check-rings signoff lock clean
+.PHONY: all layouts tables sizing test check-empty-lvs check-rings signoff lock clean
 
-all: layouts
+all: layouts sizing
 
 # Install the package and its test tools into a local venv
 $(PYTHON): pyproject.toml
@@ -26,8 +26,16 @@ layouts: $(PYTHON)
 	$(PYTHON) -m nepcorr build --build $(BUILD)
 	$(PYTHON) -m nepcorr list
 
+# Sweep the gm/ID tables into nepcorr/tables (committed; not run by CI)
+tables: $(PYTHON)
+	$(PYTHON) -m nepcorr.gmid sweep --out nepcorr/tables
+
+# Size the correlator at every corner and write build/sizing.json
+sizing: $(PYTHON)
+	$(PYTHON) -m nepcorr.sizing --out $(BUILD)/sizing.json
+
 # Run the unit tests, sign-off, the own checks and the figure comparisons
-test: layouts
+test: layouts sizing
 	$(PYTHON) -m pytest
 	signoff run -v $(CONFIG)
 	$(EMPTY_LVS)

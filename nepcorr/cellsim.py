@@ -1,0 +1,357 @@
+"""ngspice runs of the correlator cell for the sizing"""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from nepcorr import cell, gmid
+
+VDD = 1.8
+RF_CM = 1.2
+LO_CM = 1.4
+VCM = 1.2
+TIMEOUT_S = 600
+
+# Load of each output in place of the track-and-hold, as in the benches
+LOAD_CAP = 10e-15
+
+PRINTED = re.compile(r"^\s*(\S+)\s+=\s+([-+0-9.eE]+)(\s+(at|from)=.*)?\s*$")
+
+# Devices held in saturation, whose VDS - VDSAT the headroom counts
+SATURATED = ["MTAIL", "MRFP", "MRFN", "MBA", "MBAC", "MBB", "MBBC", "MQ1", "MQ2", "MQ3", "MQ4", "MCNP", "MCNN",
+             "MLP", "MLN", "MCPP", "MCPN", "MCMA", "MCMB", "MPMB", "MPBCM", "MNBLEED", "MNCASP",
+             "MNCASN", "MNDACC", "MNDACF"] + [f"MDAC{bit}" for bit in range(cell.BITS)]
+
+# Device groups of the headroom lines
+HEADROOM_GROUPS = {
+    "tail": ["MTAIL"],
+    "quad source": ["MRFP", "MRFN"],
+    "quad": ["MQ1", "MQ2", "MQ3", "MQ4"],
+    "output": ["MCNP", "MCNN", "MCPP", "MCPN"],
+    "loads": ["MLP", "MLN"],
+    "trim DAC": [f"MDAC{bit}" for bit in range(cell.BITS)],
+}
+
+QUANTITIES = ["id", "vds", "vdsat", "vgs", "gm", "gds", "gmbs", "vth"]
+
+
+class CellError(RuntimeError):
+    """A sizing run that failed or printed what can't be read."""
+
+
+def probe(device: cell.Device, quantity: str, prefix: str = "xdut.") -> str:
+    return f"@m.{prefix}x{device.name.lower()}.m{cell.MODELS[device.kind]}[{quantity}]"
+
+
+def read_printed(log: str) -> dict[str, float]:
+    """Every 'name = number' line of an ngspice log."""
+    values: dict[str, float] = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError as error:
+                raise CellError(f"unreadable number in {line.strip()!r}") from error
+    return values
+
+
+def need(values: dict[str, float], name: str, where: str) -> float:
+    key = name.lower()
+    if key not in values:
+        raise CellError(f"{where}: ngspice printed no {name}")
+    value = values[key]
+    if not math.isfinite(value):
+        raise CellError(f"{where}: {name} is not finite")
+    return value
+
+
+def header(corner: str, seed: int | None = None) -> str:
+    text = gmid.corner_header(corner)
+    if seed is not None:
+        text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+        if ".param MC_MM_SWITCH=1" not in text:
+            raise CellError(f"corner {corner}: the header has no mismatch switch to set")
+        text += f".option seed={seed}\n"
+    return text
+
+
+def sources(design: cell.Design, code: int, reset: bool, rf_cm: float = RF_CM, lo_cm: float = LO_CM,
+            vcm: float = VCM) -> str:
+    """Supplies, inputs at their common modes, RST and the trim bits."""
+    rst, rstb = (VDD, 0.0) if reset else (0.0, VDD)
+    lines = [f"VDD VDD 0 {VDD}", "VSS VSS 0 0", f"IBIAS VDD IBIAS {design.ibias:g}",
+             f"VRFP RFP 0 {rf_cm:g}", f"VRFN RFN 0 {rf_cm:g}", f"VLOP LOP 0 {lo_cm:g}", f"VLON LON 0 {lo_cm:g}",
+             f"VCM VCM 0 {vcm:g}", f"VRST RST 0 {rst:g}", f"VRSTB RSTB 0 {rstb:g}"]
+    for bit in range(cell.BITS):
+        lines.append(f"VTRIM{bit} TRIM{bit} 0 {VDD if (code >> bit) & 1 else 0.0:g}")
+    return "\n".join(lines) + "\n"
+
+
+def check_code(code: int) -> int:
+    if not isinstance(code, int) or not 0 <= code < 2 ** cell.BITS:
+        raise CellError(f"trim code {code!r} is outside 0 to {2 ** cell.BITS - 1}")
+    return code
+
+
+def run(deck: str, folder: Path, what: str) -> dict[str, float]:
+    try:
+        log = gmid.run_ngspice(deck, folder, TIMEOUT_S)
+    except gmid.SimulationError as error:
+        raise CellError(f"{what}: {error}") from error
+    return read_printed(log)
+
+
+# Operating point
+
+def op_deck(design: cell.Design, corner: str, code: int = 512, reset: bool = True, rf_cm: float = RF_CM,
+            seed: int | None = None, held: bool = False) -> str:
+    """The cell at its DC point; held ties both outputs to VCM through sources that read their currents."""
+    check_code(code)
+    text = "sizing operating point\n" + header(corner, seed) + cell.subcircuit(design)
+    text += sources(design, code, reset, rf_cm)
+    if held:
+        text += "VHOLDP OUTP VCM 0\nVHOLDN OUTN VCM 0\n"
+    text += cell.instance() + "\n.control\nop\n"
+    nodes = ["OUTP", "OUTN"] + [f"xdut.{node}" for node in
+                                 ["TAIL", "XA", "XB", "DP", "DN", "YP", "YN", "SA", "SB", "SR"] + cell.BIAS_NODES
+                                 if node != "IBIAS"] + ["IBIAS"]
+    for node in nodes:
+        text += f"print v({node})\n"
+    text += "print i(VDD)\n"
+    if held:
+        text += "print i(VHOLDP) i(VHOLDN)\n"
+    for device in cell.devices(design):
+        text += "print " + " ".join(probe(device, quantity) for quantity in QUANTITIES) + "\n"
+    return text + ".endc\n.end\n"
+
+
+def operating_point(design: cell.Design, corner: str, folder: Path, **options) -> dict:
+    """Node voltages, supply current and every device's bias."""
+    values = run(op_deck(design, corner, **options), folder, f"operating point at {corner}")
+    where = f"operating point at {corner} in {folder}"
+    point = {"nodes": {}, "devices": {}}
+    for key, value in values.items():
+        if key.startswith("v("):
+            name = key[2:-1].replace("xdut.", "").upper()
+            point["nodes"][name] = value
+    for name in ("OUTP", "OUTN", "TAIL", "XA", "DP", "YP", "G", "VCASP", "VCASN"):
+        if name not in point["nodes"]:
+            raise CellError(f"{where}: ngspice printed no v({name})")
+    point["supply"] = -need(values, "i(vdd)", where)
+    if options.get("held"):
+        point["held_currents"] = (need(values, "i(vholdp)", where), need(values, "i(vholdn)", where))
+    for device in cell.devices(design):
+        point["devices"][device.name] = {quantity: need(values, probe(device, quantity), where)
+                                         for quantity in QUANTITIES}
+    return point
+
+
+def headroom(point: dict) -> dict[str, tuple[float, str]]:
+    """The least VDS - VDSAT and its device, for each group and over every saturated device."""
+    margins = {name: abs(point["devices"][name]["vds"]) - abs(point["devices"][name]["vdsat"]) for name in SATURATED}
+    result = {}
+    for group, names in HEADROOM_GROUPS.items():
+        worst = min(names, key=lambda name: margins[name])
+        result[group] = (margins[worst], worst)
+    worst = min(margins, key=margins.get)
+    result["any"] = (margins[worst], worst)
+    return result
+
+
+def bias_margins(point: dict) -> dict[str, float]:
+    """Each bias node's distance from the nearer rail."""
+    margins = {}
+    for node in cell.BIAS_NODES:
+        if node not in point["nodes"]:
+            raise CellError(f"bias node {node} is missing from the operating point")
+        voltage = point["nodes"][node]
+        margins[node] = min(voltage, VDD - voltage)
+    return margins
+
+
+# Output admittance
+
+def ac_deck(design: cell.Design, corner: str, code: int = 512, dac: bool = True, cint: bool = True) -> str:
+    """A differential AC current into the outputs with RST released and the outputs held at VCM in DC."""
+    check_code(code)
+    shown = replace(design, cint_units=design.cint_units if cint else 0)
+    text = "sizing output admittance\n" + header(corner) + cell.subcircuit(shown, dac=dac)
+    text += sources(shown, code, reset=False)
+
+    # Hold the DC point at VCM through inductors that open above a few kHz
+    text += "LHOLDP OUTP VCM 1e6\nLHOLDN OUTN VCM 1e6\n"
+    text += "IACP 0 OUTP dc 0 ac 0.5\nIACN 0 OUTN dc 0 ac -0.5\n"
+    text += f"CLOADP OUTP 0 {LOAD_CAP:g}\nCLOADN OUTN 0 {LOAD_CAP:g}\n"
+    text += cell.instance() + "\n.control\n"
+    text += "ac lin 1 1e5 1e5\nlet low = real(1/(v(OUTP) - v(OUTN)))\nprint low\n"
+    text += "ac lin 1 1e8 1e8\nlet high = imag(1/(v(OUTP) - v(OUTN)))\nprint high\n"
+    return text + ".endc\n.end\n"
+
+
+def admittance(design: cell.Design, corner: str, folder: Path, **options) -> dict[str, float]:
+    """g_o of each output and C_eff, from the differential admittance."""
+    values = run(ac_deck(design, corner, **options), folder, f"output admittance at {corner}")
+    where = f"output admittance at {corner} in {folder}"
+    low = need(values, "low", where)
+    high = need(values, "high", where)
+
+    # Half a unit into OUTP and out of OUTN sees g_o + j w 2 C_eff across the outputs
+    g_o = low
+    c_eff = high / (2 * 2 * math.pi * 1e8)
+    if g_o <= 0 or c_eff <= 0:
+        raise CellError(f"{where}: g_o = {g_o:g} S and C_eff = {c_eff:g} F must both be positive")
+    return {"g_o": g_o, "c_eff": c_eff, "tau_o": 2 * c_eff / g_o}
+
+
+# Multiplier transfer
+
+def transfer_deck(design: cell.Design, corner: str, point: dict) -> str:
+    """DC transfers of the RF pair and of one quad pair at the cell's own node voltages."""
+    d = design
+    nodes = point["nodes"]
+    rf = next(dev for dev in cell.devices(d) if dev.name == "MRFP")
+    quad = next(dev for dev in cell.devices(d) if dev.name == "MQ1")
+    text = "sizing multiplier transfer\n" + header(corner)
+    text += f"VXA XA 0 {nodes['XA']:g}\nVXB XB 0 {nodes['XB']:g}\nITAIL TAIL 0 {point['tail_current']:g}\n"
+    text += f"VRD RD 0 0\nVRCM RCM 0 {RF_CM:g}\nERFP RFP RCM RD 0 0.5\nERFN RFN RCM RD 0 -0.5\n"
+    text += (f"XRFP XA RFP TAIL 0 {cell.MODELS['nmos']} L={rf.l:g} W={rf.w:g} nf={rf.fingers}\n"
+             f"XRFN XB RFN TAIL 0 {cell.MODELS['nmos']} L={rf.l:g} W={rf.w:g} nf={rf.fingers}\n")
+    text += f"VDN DN 0 {nodes['DN']:g}\nVDP DP 0 {nodes['DP']:g}\nIPAIR XQ 0 100e-6\n"
+    text += f"VLD LD 0 0\nVLCM LCM 0 {LO_CM:g}\nELOP LOP LCM LD 0 0.5\nELON LON LCM LD 0 -0.5\n"
+    text += (f"XQ1 DN LOP XQ 0 {cell.MODELS['nmos']} L={quad.l:g} W={quad.w:g} nf={quad.fingers}\n"
+             f"XQ2 DP LON XQ 0 {cell.MODELS['nmos']} L={quad.l:g} W={quad.w:g} nf={quad.fingers}\n")
+    text += ".control\n"
+    text += "dc VRD -0.3 0.3 0.005\nlet rfa = -i(VXA)\nlet rfb = -i(VXB)\n"
+    text += "wrdata rf.txt rfa rfb\n"
+    text += "dc VLD -0.3 0.3 0.005 IPAIR 0 800e-6 10e-6\nlet qn = -i(VDN)\nlet qp = -i(VDP)\n"
+    text += "wrdata quad.txt qn qp\n"
+    text += "echo transfer = 1\n"
+    return text + ".endc\n.end\n"
+
+
+def read_columns(path: Path, columns: int) -> np.ndarray:
+    try:
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        data = np.array([[float(word) for word in row] for row in rows])
+    except (OSError, ValueError) as error:
+        raise CellError(f"can't read {path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise CellError(f"{path} does not hold {columns} finite columns")
+    return data
+
+
+def transfer(design: cell.Design, corner: str, point: dict, folder: Path) -> dict[str, np.ndarray]:
+    """RF pair currents against v_rf, and the quad pair's difference current against v_lo and I_pair."""
+    values = run(transfer_deck(design, corner, point), folder, f"multiplier transfer at {corner}")
+    need(values, "transfer", f"multiplier transfer at {corner}")
+    rf = read_columns(folder / "rf.txt", 4)
+    quad = read_columns(folder / "quad.txt", 4)
+    v_rf = rf[:, 0]
+    v_lo_axis = np.round(np.arange(-0.3, 0.3 + 1e-9, 0.005), 6)
+    pair_axis = np.round(np.arange(0.0, 800e-6 + 1e-12, 10e-6), 12)
+    if len(quad) != len(v_lo_axis) * len(pair_axis):
+        raise CellError(f"quad transfer at {corner} holds {len(quad)} points, not "
+                        f"{len(v_lo_axis)} by {len(pair_axis)}")
+    difference = (quad[:, 1] - quad[:, 3]).reshape(len(pair_axis), len(v_lo_axis))
+    return {"v_rf": v_rf, "rf_a": rf[:, 1], "rf_b": rf[:, 3], "v_lo": v_lo_axis, "i_pair": pair_axis,
+            "quad_difference": difference}
+
+
+# Reset switch
+
+def switch_deck(design: cell.Design, corner: str) -> str:
+    """The closed switch and its dummies, both ends at VCM, with 1 uA forced through."""
+    names = ("MSWN", "MSWP", "MSWNDP", "MSWPDP", "MSWNDN", "MSWPDN")
+    text = "sizing reset switch\n" + header(corner)
+    text += f"VDD VDD 0 {VDD}\nVSS VSS 0 0\nVRST RST 0 {VDD}\nVRSTB RSTB 0 0\nVB OUTN 0 {VCM:g}\n"
+    text += f"VA A 0 {VCM:g}\nVSENSE A OUTP 0\n"
+    for device in cell.devices(design):
+        if device.name in names:
+            text += device.line() + "\n"
+    text += ".control\nop\nlet i0 = i(VSENSE)\nprint i0\nalter VA dc=" + f"{VCM + 1e-3:g}" + "\nop\n"
+    text += "let i1 = i(VSENSE)\nprint i1\n"
+    return text + ".endc\n.end\n"
+
+
+def switch_resistance(design: cell.Design, corner: str, folder: Path) -> float:
+    values = run(switch_deck(design, corner), folder, f"reset switch at {corner}")
+    where = f"reset switch at {corner} in {folder}"
+    current = need(values, "i1", where) - need(values, "i0", where)
+    if current <= 0:
+        raise CellError(f"{where}: 1 mV drives {current:g} A through the switch")
+    return 1e-3 / current
+
+
+# Trim DAC
+
+def dac_deck(design: cell.Design, corner: str, point: dict) -> str:
+    """The DAC alone with its outputs held at the cell's load drains: one DC point for each bit."""
+    dac_parts = [device for device in cell.devices(design) if device.part == "trim DAC" or device.name == "MNREF"]
+    nodes = point["nodes"]
+    text = "sizing trim DAC\n" + header(corner)
+    text += f"VDD VDD 0 {VDD}\nVSS VSS 0 0\nIBIAS VDD IBIAS {design.ibias:g}\n"
+    text += f"VYP YP 0 dc {nodes['YP']:g} ac 1\nVYN YN 0 {nodes['YN']:g}\n"
+    for bit in range(cell.BITS):
+        text += f"VTRIM{bit} TRIM{bit} 0 0\n"
+    for device in dac_parts:
+        text += device.line() + "\n"
+    text += ".control\nop\nlet p0 = i(VYP)\nlet n0 = i(VYN)\nprint p0 n0\n"
+    for bit in range(cell.BITS):
+        text += f"alter VTRIM{bit} dc={VDD}\nop\nlet p{bit + 1} = i(VYP)\nlet n{bit + 1} = i(VYN)\n"
+        text += f"print p{bit + 1} n{bit + 1}\nalter VTRIM{bit} dc=0\n"
+
+    # Admittance of the DAC at one load drain, at code 512
+    text += f"alter VTRIM{cell.BITS - 1} dc={VDD}\n"
+    text += "ac lin 1 1e5 1e5\nlet gp = real(-i(VYP))\nprint gp\n"
+    text += "ac lin 1 1e8 1e8\nlet cp = imag(-i(VYP))/(2*3.141592653589793*1e8)\nprint cp\n"
+    return text + ".endc\n.end\n"
+
+
+def dac_currents(design: cell.Design, corner: str, point: dict, folder: Path) -> dict:
+    """The difference current of every code, built from each bit's own current, and the load at YP."""
+    values = run(dac_deck(design, corner, point), folder, f"trim DAC at {corner}")
+    where = f"trim DAC at {corner} in {folder}"
+    base = need(values, "p0", where) - need(values, "n0", where)
+    steps = []
+    for bit in range(cell.BITS):
+        steps.append(need(values, f"p{bit + 1}", where) - need(values, f"n{bit + 1}", where) - base)
+    codes = np.arange(2 ** cell.BITS)
+    difference = np.full(len(codes), base)
+    for bit, step in enumerate(steps):
+        difference += ((codes >> bit) & 1) * step
+    total = need(values, "p0", where) + need(values, "n0", where)
+    return {"difference": difference, "bit_steps": steps, "total": total,
+            "g_yp": need(values, "gp", where), "c_yp": need(values, "cp", where)}
+
+
+# Common-mode loop
+
+def cm_step_deck(design: cell.Design, corner: str, step: float = 5e-6) -> str:
+    """A common-mode current step into both outputs, with RST asserted to hold the difference."""
+    text = "sizing common-mode step\n" + header(corner) + cell.subcircuit(design)
+    text += sources(design, 512, reset=True)
+    text += f"CLOADP OUTP 0 {LOAD_CAP:g}\nCLOADN OUTN 0 {LOAD_CAP:g}\n"
+    text += f"ISTEPP 0 OUTP pulse(0 {step:g} 3n 50p 50p 1)\nISTEPN 0 OUTN pulse(0 {step:g} 3n 50p 50p 1)\n"
+    text += cell.instance() + "\n.control\ntran 5p 28n\n"
+    text += "let cm = (v(OUTP) + v(OUTN))/2\n"
+    text += "meas tran start find cm at=2.9n\nmeas tran top max cm from=3n to=28n\nmeas tran bottom min cm from=3n to=28n\n"
+    text += "meas tran final avg cm from=25n to=28n\nmeas tran mid avg cm from=15n to=18n\n"
+    return text + ".endc\n.end\n"
+
+
+def cm_step(design: cell.Design, corner: str, folder: Path, step: float = 5e-6) -> dict[str, float]:
+    values = run(cm_step_deck(design, corner, step), folder, f"common-mode step at {corner}")
+    where = f"common-mode step at {corner} in {folder}"
+    start, top, bottom = (need(values, name, where) for name in ("start", "top", "bottom"))
+    final, mid = need(values, "final", where), need(values, "mid", where)
+    rise = final - start
+    if rise <= 0:
+        raise CellError(f"{where}: a positive current step moved the common mode by {rise * 1e3:.2f} mV")
+    return {"shift_mv": rise * 1e3, "overshoot": (top - final) / rise, "undershoot": max(start - bottom, 0.0) / rise,
+            "drift_mv": abs(final - mid) * 1e3, "step_ua": step * 1e6}
