@@ -100,7 +100,7 @@ def split(width: float, finger: float = 5.0) -> int:
 
 def choose(fine_ratio: float = 1 / 12, coarse_current: float = 1.25e-6, switch_pw: float = 8.0,
            cint_side: float = 2.7, tail_fingers: int = 56, bleed_slave_scale: float = 1.0,
-           comp_side: float = 5.0, quad_gm_id: float = 15.0) -> cell.Design:
+           comp_side: float = 5.0, quad_gm_id: float = 15.0, pcas_gm_id: float = 12.0) -> cell.Design:
     """Every size of the cell from the plan's currents and the tt tables."""
     nfet, pfet = tables("tt")
     design = cell.Design()
@@ -150,8 +150,8 @@ def choose(fine_ratio: float = 1 / 12, coarse_current: float = 1.25e-6, switch_p
     load_w, load_vsg = width_at_gm_id(pfet, load_current, 0.5, 8.0, LOAD_VSD)
     load_w = grid(load_w, 0.08)
 
-    # PMOS cascode at gm/ID 14 with its source at the load drain
-    pcas_w, pcas_vsg = width_at_gm_id(pfet, quad_pair, 0.3, 14.0, cellsim.VDD - LOAD_VSD - cellsim.VCM, LOAD_VSD)
+    # PMOS cascode at its gm/ID target with its source at the load drain
+    pcas_w, pcas_vsg = width_at_gm_id(pfet, quad_pair, 0.3, pcas_gm_id, cellsim.VDD - LOAD_VSD - cellsim.VCM, LOAD_VSD)
     pcas_w = grid(pcas_w, 0.04)
 
     # VCASP diode: VSG of the cascode plus the load's VSD target
