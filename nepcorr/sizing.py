@@ -45,6 +45,8 @@ LIMITS = {
     "residue_mv": 2.5,
     "supply_ma": 3.0,
     "dac_area_um2": 300.0,
+    "dac_g_o_share": 0.10,
+    "dac_c_eff_share": 0.03,
 }
 
 # Operating point of the plan
@@ -418,6 +420,9 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     figures["tau_o_codes_ns"] = {code: raw[f"ac_{code}"]["tau_o"] * 1e9 for code in (0, 512, 1023)}
     figures["dac_g_yp_us"] = dac_g * 1e6
     figures["dac_c_yp_ff"] = raw["dac"]["c_yp"] * 1e15
+    figures["dac_g_o_share"] = 1 - nodac["g_o"] / g_o
+    figures["dac_c_eff_share"] = 1 - nodac["c_eff"] / c_eff
+    figures["dac_area_um2"] = cell.gate_area(design, "trim DAC")
 
     # Headroom and bias nodes, at the RF common mode and 50 mV either side
     figures["headroom_mv"] = {group: [value * 1e3, name] for group, (value, name) in cellsim.headroom(point).items()}
@@ -550,6 +555,14 @@ def closes(figures: dict, design: cell.Design) -> list[str]:
         misses.append(f"residue {figures['residue_mv']:.2f} mV is over {LIMITS['residue_mv']} mV")
     if figures["supply_ma"] > LIMITS["supply_ma"]:
         misses.append(f"supply {figures['supply_ma']:.2f} mA is over {LIMITS['supply_ma']:g} mA")
+    if figures["dac_area_um2"] > LIMITS["dac_area_um2"]:
+        misses.append(f"DAC device area {figures['dac_area_um2']:.0f} um2 is over {LIMITS['dac_area_um2']:g} um2")
+    if figures["dac_g_o_share"] > LIMITS["dac_g_o_share"]:
+        misses.append(f"the DAC adds {figures['dac_g_o_share'] * 100:.1f}% of g_o, over "
+                      f"{LIMITS['dac_g_o_share'] * 100:g}%")
+    if figures["dac_c_eff_share"] > LIMITS["dac_c_eff_share"]:
+        misses.append(f"the DAC adds {figures['dac_c_eff_share'] * 100:.1f}% of C_eff, over "
+                      f"{LIMITS['dac_c_eff_share'] * 100:g}%")
     return misses
 
 
@@ -685,6 +698,9 @@ def table_rows(figures: dict, design: cell.Design, choice: pulse.PulseChoice) ->
         ("g_o, each output (AC)", f"{f['g_o_us']:.2f} uS ({f['g_o_without_dac_us']:.2f} uS without the DAC)"),
         ("tau_o at codes 0 / 512 / 1023", " / ".join(f"{v:.1f}" for v in f["tau_o_codes_ns"].values()) + " ns"),
         ("DAC at a load drain", f"{f['dac_g_yp_us']:.3f} uS, {f['dac_c_yp_ff']:.2f} fF"),
+        ("DAC share of g_o / of C_eff", f"{f['dac_g_o_share'] * 100:.1f}% / {f['dac_c_eff_share'] * 100:.2f}% "
+                                        f"(budgets {LIMITS['dac_g_o_share'] * 100:g}% / "
+                                        f"{LIMITS['dac_c_eff_share'] * 100:g}%)"),
         ("K, pulse / small signal / tables", f"{f['k_pulse_ma_v2']:.2f} / {f['k_small_ma_v2']:.2f} / "
                                               f"{f['k_tables_ma_v2']:.2f} mA/V2"),
         ("V_ideal", f"{f['v_ideal_mv']:.1f} mV"),
@@ -730,6 +746,19 @@ def print_corner(figures: dict, design: cell.Design, choice: pulse.PulseChoice, 
         print(f"| {'DOES NOT CLOSE':<{width}} | {miss} |", file=out)
     if not misses:
         print(f"| {'budgets':<{width}} | all close at this corner |", file=out)
+
+
+def print_devices(design: cell.Design, out=sys.stdout) -> None:
+    """Every device and capacitor of the cell, once, since sizes do not change with the corner."""
+    print("\n## devices\n", file=out)
+    print("| device | part | W (um) | L (um) | fingers |", file=out)
+    print("| --- | --- | --- | --- | --- |", file=out)
+    for device in cell.devices(design):
+        print(f"| {device.name} | {device.part} | {device.w:g} | {device.l:g} | {device.fingers} |", file=out)
+    for capacitor in cell.capacitors(design):
+        print(f"| {capacitor.name} | {capacitor.part} (MiM) | {capacitor.w:g} | {capacitor.l:g} | 1 |", file=out)
+    print(f"\ngate area {cell.gate_area(design):.0f} um2, of which the trim DAC {cell.gate_area(design, 'trim DAC'):.0f} "
+          "um2", file=out)
 
 
 def device_rows(design: cell.Design) -> list[dict]:
@@ -785,8 +814,9 @@ def main(argv: list[str] | None = None) -> int:
     print(f"\npulse: tau_m {choice.tau_m * 1e9:.3f} ns, half-power band {choice.band_low / 1e9:.3f} to "
           f"{choice.band_high / 1e9:.3f} GHz, {choice.energy_fraction * 100:.1f}% of the energy within 1 to 3 GHz, "
           f"integral {data['pulse']['integral_v2s']:.4g} V2s at {VPP * 1e3:.0f} mV p-p")
-    print(f"trim DAC: {data['dac']['structure']}, unit finger {design_finger(result['design'])}, "
+    print(f"trim DAC: {data['dac']['structure']}, unit finger {result['design'].dac_w:g}/{result['design'].dac_l:g} um, "
           f"device area {data['dac']['area_um2']:.0f} um2")
+    print_devices(result["design"])
     for corner in CORNERS:
         print_corner(result["figures"][corner], result["design"], choice)
     out = Path(args.out)
@@ -794,10 +824,6 @@ def main(argv: list[str] | None = None) -> int:
     out.write_text(json.dumps(data, indent=1, default=float) + "\n")
     print(f"\nwrote {out}")
     return 0
-
-
-def design_finger(design: cell.Design) -> str:
-    return f"{design.dac_w:g}/{design.dac_l:g} um"
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ You need the machine's EDA tools on `PATH` (Magic, Netgen, KLayout, ngspice), `P
 Two commands set up and check everything:
 
 ```
-make        # creates .venv, draws every layout into build/ and writes every netlist
+make        # creates .venv, draws every layout into build/, writes every netlist and sizes the correlator
 make test   # runs pytest, then signoff run signoff/nepcorr.toml, then the checks that read its report
 ```
 
@@ -93,6 +93,21 @@ W must be at least 0.42 um and L at least 0.15 um, both on a 0.01 um grid. The s
 
 With `ring=False` a pair, quad or mirror has no body tap and no body label. Such a cell is meant to sit inside a ring that the block above draws, and on its own it fails the latch-up rule (LU.2) and the body port's label check.
 
+## Sizing
+
+The correlator is sized by code. `make sizing` runs `python -m nepcorr.sizing`, which picks every device size from the gm/ID tables at tt, simulates the cell in ngspice at the five corners of the specification, moves C_int, the reset switch, the trim DAC's unit current, the CMFB's compensation and the tail and bleed ratios toward their budgets, and repeats for up to seven passes. A final pass adds 30 mismatch seeds at each corner. It prints the devices and one table for each corner, says on its own line every budget that does not close, and writes `build/sizing.json`, from which the schematic takes its sizes. It takes about a minute on eight cores and a few minutes on two. `doc/sizing.rst` explains each choice and holds the tables of a named run.
+
+| module | contents |
+| --- | --- |
+| `nepcorr/gmid.py` | the gm/ID sweep (`make tables`) and the table reader with scipy interpolation |
+| `nepcorr/tables/` | one CSV file for each device and corner, each naming its generator in its first line |
+| `nepcorr/pulse.py` | the pulse of equation 10, its band and energy, the correlation integral, the leaky integrator and the noise of one window |
+| `nepcorr/cell.py` | the cell's netlist, written from a `Design` |
+| `nepcorr/cellsim.py` | the cell's ngspice runs: operating point, output admittance, multiplier transfers, reset switch, trim DAC and common-mode step |
+| `nepcorr/sizing.py` | the sizing loop, the budgets and the report |
+
+`make tables` sweeps both 1.8 V devices at six lengths over VGS, VDS and VSB at the five corners. The tables are committed, and a test re-runs one point of the sweep to catch a stale table.
+
 ## Checks
 
 | check | command | what it shows |
@@ -100,7 +115,7 @@ With `ring=False` a pair, quad or mirror has no body tap and no body label. Such
 | sign-off | `signoff run signoff/nepcorr.toml` | DRC in Magic's and KLayout's full rules, LVS, extraction, the specification rows and the planted faults |
 | guard rings | `make check-rings` | every tap ring is a closed loop of tap with contacts up to met1, on VSS (p-tap) or VDD (n-tap), and every MOS diffusion sits inside a ring of its polarity |
 | deviceless LVS | `make check-empty-lvs` | each ring's extracted ports match its schematic and neither view holds a device, because `signoff`'s LVS refuses a schematic without devices |
-| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance and the MiM capacitance |
+| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance, the MiM capacitance, the gm/ID tables, the pulse and the sizing code with its hand comparisons |
 | figures | `.venv/bin/python -m pytest -m after_signoff` | each footprint against sign-off's `area_um2` |
 
 The guard-ring check is `nepcorr/checks/rings.py`, in KLayout Python. It runs under `$PYTHON_EXE`, so set that to a Python with the `klayout` module. It prints one line for each ring and each MOS diffusion that it found, and fails on a missing or unreadable GDS.
@@ -117,8 +132,8 @@ Sign-off plants one fault of its own in a copy of the project.
 
 | folder | contents |
 | --- | --- |
-| `nepcorr/` | the package: `tcl.py` and `magic.py` run Magic, `primitives/` holds the cells, `checks/` the own checks, `analysis/` the hand calculations |
+| `nepcorr/` | the package: `tcl.py` and `magic.py` run Magic, `primitives/` holds the cells, `checks/` the own checks, `analysis/` the hand calculations, and the sizing modules |
 | `signoff/` | `nepcorr.toml`, the locked `nepcorr.limits.toml`, and `pending` |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the sizing report |
 | `tests/` | pytest tests, `cases/` for the project's own inputs, `fixtures/` for files from elsewhere, `faults/` for planted faults |
 | `build/` | everything `make` writes; never committed |
