@@ -20,7 +20,7 @@ TIMEOUT_S = 600
 # Load of each output in place of the track-and-hold, as in the benches
 LOAD_CAP = 10e-15
 
-PRINTED = re.compile(r"^\s*(\S+)\s+=\s+([-+0-9.eE]+)(\s+(at|from)=.*)?\s*$")
+PRINTED = re.compile(r"^\s*(\S+)\s+=\s+([-+0-9.eE]+|[-+]?nan|[-+]?inf)(\s+(at|from)=.*)?\s*$", re.IGNORECASE)
 
 # Devices held in saturation, whose VDS - VDSAT the headroom counts
 SATURATED = ["MTAIL", "MRFP", "MRFN", "MBA", "MBAC", "MBB", "MBBC", "MQ1", "MQ2", "MQ3", "MQ4", "MCNP", "MCNN",

@@ -100,9 +100,9 @@ def split(width: float, finger: float = 5.0) -> int:
 
 # Sizes from the tables at tt
 
-def choose(fine_ratio: float = 1 / 12, coarse_current: float = 1.25e-6, switch_pw: float = 8.0,
-           cint_side: float = 2.7, tail_fingers: int = 56, bleed_slave_scale: float = 1.0,
-           comp_side: float = 5.0, quad_gm_id: float = 15.0, pcas_gm_id: float = 12.0) -> cell.Design:
+def choose(fine_ratio: float = 1 / 12, coarse_current: float = 1.689e-6, switch_pw: float = 13.5,
+           cint_side: float = 2.29, tail_fingers: int = 61, bleed_slave_scale: float = 1.037,
+           comp_side: float = 6.08, quad_gm_id: float = 15.0, pcas_gm_id: float = 12.0) -> cell.Design:
     """Every size of the cell from the plan's currents and the tt tables."""
     nfet, pfet = tables("tt")
     design = cell.Design()
@@ -491,6 +491,9 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
         quads = np.array([run["devices"]["MQ1"]["id"] + run["devices"]["MQ2"]["id"] for run in seeds])
         sigma = float(np.std(delta, ddof=1))
         mean = float(np.mean(delta))
+        if not sigma > 0:
+            raise SizingError(f"{corner}: the {len(seeds)} mismatch seeds gave one difference current, so "
+                              "the mismatch is not on")
         figures["sigma_ua"] = sigma * 1e6
         figures["mean_ua"] = mean * 1e6
         figures["seeds"] = len(seeds)
@@ -512,8 +515,8 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     figures["noise_mv"] = pulse.differential_window_noise_rms(
         figures["noise_psd_p"], figures["noise_psd_n"], c_eff, tau_o, WINDOW) * 1e3
 
-    # Supply current by branch
-    figures["supply_ma"] = (point["supply"] + design.ibias) * 1e3
+    # Supply current by branch; the benches' IBIAS source hangs from VDD, so i(VDD) holds it already
+    figures["supply_ma"] = point["supply"] * 1e3
     figures["supply_parts_ua"] = supply_parts(design, point)
     return figures
 
@@ -530,38 +533,48 @@ def supply_parts(design: cell.Design, point: dict) -> dict[str, float]:
 
 # Budget lines
 
+def under(value: float, limit: float) -> bool:
+    """True when a figure misses a lower limit, NaN included."""
+    return not value >= limit
+
+
+def over(value: float, limit: float) -> bool:
+    """True when a figure misses an upper limit, NaN included."""
+    return not value <= limit
+
+
 def closes(figures: dict, design: cell.Design) -> list[str]:
     """The budgets that do not close at this corner, each said plainly."""
     misses = []
-    if figures["peak_margin"] < LIMITS["peak_margin"]:
-        misses.append(f"peak margin {figures['peak_margin']:.2f} is under {LIMITS['peak_margin']}")
-    if figures["tau_o_ns"] < LIMITS["tau_o_ns"]:
-        misses.append(f"tau_o {figures['tau_o_ns']:.1f} ns is under {LIMITS['tau_o_ns']:g} ns")
+    if under(figures["peak_margin"], LIMITS["peak_margin"]):
+        misses.append(f"peak margin {figures['peak_margin']:.4g} is under {LIMITS['peak_margin']:g}")
+    if under(figures["tau_o_ns"], LIMITS["tau_o_ns"]):
+        misses.append(f"tau_o {figures['tau_o_ns']:.4g} ns is under {LIMITS['tau_o_ns']:g} ns")
     least = figures["headroom_mv"]["any"]
-    if least[0] < LIMITS["headroom_mv"]:
-        misses.append(f"headroom {least[0]:.0f} mV ({least[1]}) is under {LIMITS['headroom_mv']:g} mV")
-    for value in figures["headroom_rf_cm_mv"]:
-        if value < LIMITS["headroom_mv"]:
-            misses.append(f"headroom {value:.0f} mV with the RF common mode moved 50 mV is under "
+    if under(least[0], LIMITS["headroom_mv"]):
+        misses.append(f"headroom {least[0]:.4g} mV ({least[1]}) is under {LIMITS['headroom_mv']:g} mV")
+    for value, side in zip(figures["headroom_rf_cm_mv"], ("low", "high")):
+        if under(value, LIMITS["headroom_mv"]):
+            misses.append(f"headroom {value:.4g} mV with the RF common mode 50 mV {side} is under "
                           f"{LIMITS['headroom_mv']:g} mV")
-    if figures["bias_margin_v"] < LIMITS["bias_margin_v"]:
-        misses.append(f"a bias node lies {figures['bias_margin_v'] * 1e3:.0f} mV from a rail, under "
-                      f"{LIMITS['bias_margin_v'] * 1e3:.0f} mV")
-    if figures.get("dac_range_sigma") is not None and figures["dac_range_sigma"] < LIMITS["dac_range_sigma"]:
-        misses.append(f"DAC range {figures['dac_range_sigma']:.1f} sigma is under {LIMITS['dac_range_sigma']:g}")
-    if figures["code_step_mv"] > LIMITS["code_step_mv"]:
-        misses.append(f"code step {figures['code_step_mv']:.2f} mV is over {LIMITS['code_step_mv']} mV")
-    if figures["residue_mv"] > LIMITS["residue_mv"]:
-        misses.append(f"residue {figures['residue_mv']:.2f} mV is over {LIMITS['residue_mv']} mV")
-    if figures["supply_ma"] > LIMITS["supply_ma"]:
-        misses.append(f"supply {figures['supply_ma']:.2f} mA is over {LIMITS['supply_ma']:g} mA")
-    if figures["dac_area_um2"] > LIMITS["dac_area_um2"]:
-        misses.append(f"DAC device area {figures['dac_area_um2']:.0f} um2 is over {LIMITS['dac_area_um2']:g} um2")
-    if figures["dac_g_o_share"] > LIMITS["dac_g_o_share"]:
-        misses.append(f"the DAC adds {figures['dac_g_o_share'] * 100:.1f}% of g_o, over "
+    if under(figures["bias_margin_v"], LIMITS["bias_margin_v"]):
+        misses.append(f"a bias node lies {figures['bias_margin_v'] * 1e3:.4g} mV from a rail, under "
+                      f"{LIMITS['bias_margin_v'] * 1e3:g} mV")
+    if figures.get("dac_range_sigma") is not None and under(figures["dac_range_sigma"], LIMITS["dac_range_sigma"]):
+        misses.append(f"DAC range {figures['dac_range_sigma']:.4g} sigma is under {LIMITS['dac_range_sigma']:g}")
+    if over(figures["code_step_mv"], LIMITS["code_step_mv"]):
+        misses.append(f"code step {figures['code_step_mv']:.4g} mV is over {LIMITS['code_step_mv']:g} mV")
+    if over(figures["residue_mv"], LIMITS["residue_mv"]):
+        misses.append(f"residue {figures['residue_mv']:.4g} mV is over {LIMITS['residue_mv']:g} mV")
+    if over(figures["supply_ma"], LIMITS["supply_ma"]):
+        misses.append(f"supply {figures['supply_ma']:.4g} mA is over {LIMITS['supply_ma']:g} mA")
+    if over(figures["dac_area_um2"], LIMITS["dac_area_um2"]):
+        misses.append(f"DAC device area {figures['dac_area_um2']:.4g} um2 is over {LIMITS['dac_area_um2']:g} um2")
+    if over(figures["dac_g_o_share"], LIMITS["dac_g_o_share"]):
+        misses.append(f"the DAC adds {figures['dac_g_o_share'] * 100:.4g}% of g_o, over "
                       f"{LIMITS['dac_g_o_share'] * 100:g}%")
-    if figures["dac_c_eff_share"] > LIMITS["dac_c_eff_share"]:
-        misses.append(f"the DAC adds {figures['dac_c_eff_share'] * 100:.1f}% of C_eff, over "
+    if over(figures["dac_c_eff_share"], LIMITS["dac_c_eff_share"]):
+        misses.append(f"the DAC adds {figures['dac_c_eff_share'] * 100:.4g}% of C_eff, over "
                       f"{LIMITS['dac_c_eff_share'] * 100:g}%")
     return misses
 
@@ -582,11 +595,16 @@ def worst(figures_by_corner: dict[str, dict], key, lowest: bool = True) -> tuple
 
 # Sizing loop
 
+# Starting point of the loop: the options that the last converged run ended with, so a run that changes nothing
+# confirms them in one pass
+START = {"fine_ratio": 1 / 12, "coarse_current": 1.689e-6, "switch_pw": 13.5, "cint_side": 2.29,
+         "tail_fingers": 61, "bleed_slave_scale": 1.037, "comp_side": 6.08}
+
+
 def size(workers: int, folder: Path = BUILD, seeds: int = SEEDS, log=print) -> dict:
     """Choose, simulate, and adjust C_int, the switch and the DAC until the budgets close or the count runs out."""
     choice = pulse.choose_tau_m()
-    options = {"fine_ratio": 1 / 12, "coarse_current": 1.25e-6, "switch_pw": 8.0, "cint_side": 2.7,
-               "tail_fingers": round(TAIL_CURRENT / FINGER_CURRENT), "bleed_slave_scale": 1.0, "comp_side": 5.0}
+    options = dict(START)
     history = []
     for attempt in range(1, 8):
         design = choose(**options)
