@@ -1,9 +1,11 @@
 Design review
 =============
 
-This table carries every finding of the design review of the correlator architecture, and the cases of the second review of the plan, into the project. A row names the case that fails, how serious it is, the fix that the design takes, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching ``unbuilt`` or ``nepcorr:spec`` row stays in ``signoff/pending`` until it is.
+These tables carry every finding of the design review of the correlator architecture, the cases of the second review of the plan, and the findings of the later reviews and simulations into the project. A row names the case that fails, how serious it is, the fix that the design takes, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching ``unbuilt`` or ``nepcorr:spec`` row stays in ``signoff/pending`` until it is.
 
-The correlator, its benches and its sizing code are not built yet, so no row below has been simulated by the project. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
+The sizing code is built. A row that it covers names the line of its output, with the worst figure and its corner, from the run of ``make sizing`` at commit 3e7945f (see Sizing of the correlator). The correlator's schematic, its benches and its layout are not built yet, so no row has been simulated on the drawn cell, and the benches on the schematic will check the same figures later. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
+
+The auto-zero loop and then the output commutator were dropped for a foreground trim. The findings that concern only them are marked superseded and kept for the record.
 
 Findings of the design review
 -----------------------------
@@ -20,13 +22,13 @@ Findings of the design review
    * - 1
      - The outputs do not integrate. The first plan's quad devices (17.3/0.15 um at 175 uA) give g_o near 0.4 mS, so tau_o = 2 C_eff / g_o is 0.2 ns and a synchronized pulse has decayed to 0.4 mV by 4.95 ns.
      - serious
-     - Bleed sources carry most of the RF pair's current, so each quad device runs at 30 uA with L of at least 0.5 um. g_o stays under 20 uS and tau_o over 5 ns at every corner.
-     - The ``op`` bench's ``tau_o_ns`` held by the own row ``tau_o``, and the narrow reset switch fault on the residue row. Not built yet: ``nepcorr:spec:tau_o*`` and ``unbuilt:fault:reset_switch_width`` stay pending. The quad's long channel is in the ``switch_quad`` cell (L = 0.5 um), which is signed off for DRC, LVS and extraction.
+     - Bleed sources carry most of the RF pair's current, so the quad carries about 125 uA a side with L = 0.5 um, and one cascode on each side (NMOS on the quad's drains, PMOS on the loads) raises the output resistance. tau_o stays over 20 ns at every corner.
+     - Sizing, ``make sizing`` at commit 3e7945f: ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (90.8 ns), and ``g_o, each output (AC)`` is greatest there (2.22 uS). The own row ``tau_o`` now asks for 20 ns. On the schematic, the ``op`` bench's ``tau_o_ns`` held by that row, and the narrow reset switch fault on the residue row. Not built yet: ``nepcorr:spec:tau_o*`` and ``unbuilt:fault:reset_switch_width`` stay pending. The quad's long channel is in the ``switch_quad`` cell (L = 0.5 um), which is signed off for DRC, LVS and extraction.
    * - 2
      - The auto-zero stores its correction at V_az = dI / (g_az + g_o), not at zero, and the second clear leaves dI g_o / (g_az + g_o), 34 mV at 3 sigma at tt with the first plan's figures.
      - serious
-     - The term is budgeted as dI / (g_az + g_o) (1 - exp(-T_int / tau_o)). Bleeding lowers the raw dI to about 2 uA, g_o to 20 uS, and g_az rises to 1 mS.
-     - The LO-only bench at tt with a fixed 6.6 uA source across the outputs, whose ``end_mv`` must match the formula within 20%, then the 30-sample row. Not built yet: ``unbuilt:bench:lo_only`` and ``nepcorr:spec:lo_only_3sigma*``.
+     - Superseded. The auto-zero loop was dropped (C6, C7), and the offset is trimmed in the foreground.
+     - None left for the loop. The offset is held by the LO-only row (``unbuilt:bench:lo_only``, ``nepcorr:spec:lo_only_3sigma*``).
    * - 3
      - Quad mismatch rectifies the LO pulse, which the loop never sees: 26 mV at 3 sigma at tt for the first plan's quad.
      - serious
@@ -40,13 +42,13 @@ Findings of the design review
    * - 5
      - The tail node sits at 0.13 V at ss -40 C with the RF common mode at 1.0 V, below what a cascode mirror needs.
      - serious
-     - RF common mode 1.2 V, LO common mode 1.45 V, VCM 1.2 V, and a tail without cascode.
-     - The ``op`` bench's ``tail_v`` and ``headroom_mv``, held by the own row ``headroom``, and the sizing report's sweep of the RF common mode. Not built yet: ``nepcorr:spec:headroom*`` and ``unbuilt:sizing:correlator``.
+     - RF common mode 1.2 V, VCM 1.2 V, and a tail without cascode. The sized cell's LO common mode is 1.40 V (V1).
+     - Sizing, ``make sizing`` at commit 3e7945f: ``least VDS - VDSAT at RF CM -50 / +50 mV`` is worst at ss_hot (52 mV, MCPN, RF CM -50 mV), ``least VDS - VDSAT, tail`` at ss_hot (100 mV, MTAIL), and ``tail node`` is lowest at ss_cold (0.222 V). The sizing prints the quad current, not I_T, at RF CM ±50 mV (widest at ss_hot, 108.4 / 131.1 uA against 121.7 uA). On the schematic, the ``op`` bench's ``tail_v`` and ``headroom_mv``, held by the own row ``headroom``. Not built yet: ``nepcorr:spec:headroom*``.
    * - 6
      - The reset switch is weak at VCM = 1.0 V, and a 0.40 ns second clear leaves 7.4 mV of the auto-zero voltage.
      - serious
-     - VCM = 1.2 V, where about 4 um of PMOS meets 2.9 kOhm. The switch and its dummies count in C_eff, and the second clear lasts 0.80 ns.
-     - The pulse bench's residue at ss_cold, and the LO-only bench printing OUTP - OUTN after the auto-zero and the second clear. Not built yet: ``nepcorr:spec:residue*``, ``unbuilt:cell:reset_switch`` and ``unbuilt:bench:lo_only``.
+     - VCM = 1.2 V, and the PMOS half sized with its n-well at 1.8 V. The switch and its dummies count in C_eff. The sizing widened the PMOS to 13.5/0.15 um. The second clear went with the auto-zero loop.
+     - Sizing, ``make sizing`` at commit 3e7945f: ``residue at 7.50 ns`` is worst at ss_cold (0.596 mV, against 2.5 mV), as is ``R_on, R_on C_eff`` (1354 ohm, 0.162 ns). The ``reset_switch`` primitive is in the library. On the schematic, the pulse bench's residue at ss_cold. Not built yet: ``nepcorr:spec:residue*``, ``unbuilt:bench:pulse`` and ``unbuilt:fault:reset_switch_width``.
    * - 7
      - CI does not finish within 60 minutes on two cores with 20 s LO-only runs.
      - serious
@@ -55,8 +57,8 @@ Findings of the design review
    * - 8
      - The peak budget assumes an ideal integrator, and the first plan reaches 89 mV against 100 mV at ss 85 C.
      - serious
-     - The sizing code predicts the peak with a leaky-integrator model and the measured compression, with a margin of 1.5 at the worst corner.
-     - The pulse bench at ss_hot, printing ``peak_mv`` beside the sizing code's ideal and leaky predictions. Not built yet: ``unbuilt:bench:pulse`` and ``unbuilt:sizing:correlator``.
+     - The sizing code predicts the peak with a leaky-integrator model driven by the pulse product through the cell's DC transfers, which count the compression, and aims for a margin near 1.5 at the worst corner.
+     - Sizing, ``make sizing`` at commit 3e7945f: ``leaky peak, margin over 100 mV`` is worst at ss_hot (158.5 mV, 1.59), with ``V_ideal`` 159.2 mV there. On the schematic, the pulse bench at ss_hot, printing ``peak_mv`` beside these predictions. Not built yet: ``unbuilt:bench:pulse`` and ``nepcorr:spec:pulse_peak*``.
 
 Cases of the second review
 --------------------------
@@ -74,7 +76,7 @@ Cases of the second review
      - The plan integrates from 2.90 to 5.00 ns, 2.10 ns of the required 5 ns window. Pulses centred at 1.65 ns fall in the auto-zero phase and are cleared, so a correlation of over 100 mV reads near 0 mV, while every bench centres its pulses at 3.60 ns and passes. The LO-only row is eased too, because offset builds for 2.05 ns (1 - exp(-2.05 / 5) = 0.34) instead of 5 ns (0.63). Held: the phase table of the plan gives these times.
      - serious
      - The integrate phase lasts a full 5 ns, and the clear and auto-zero phases come before it in a longer period. The leak and offset budgets are worked for T_int = 5 ns. The plan's fallback of shortening the integrate phase is dropped.
-     - The pulse bench with early and late pulses as well as centred ones, and the LO-only row read at the end of a 5 ns integrate phase. Not built yet: ``unbuilt:bench:pulse``, ``unbuilt:bench:lo_only`` and ``unbuilt:sizing:correlator``, whose pending reasons carry this rule.
+     - Sizing, ``make sizing`` at commit 3e7945f: the leaky model integrates from 1.25 to 6.25 ns, and ``held fraction at 6.25 ns`` is least at ff_hot (0.978). ``untrimmed end value at 3 sigma`` and the code step use T_int = 5 ns (untrimmed end value greatest at ff_cold, 232 mV). On the schematic, the pulse bench with early and late pulses as well as centred ones, and the LO-only row read at the end of a 5 ns integrate phase. Not built yet: ``unbuilt:bench:pulse`` and ``unbuilt:bench:lo_only``, whose pending reasons carry this rule.
    * - S2
      - At lo_ghz = 1.0 the RF tone is at 2 GHz, so the difference tone is at 1 GHz, the LO's own frequency. On a 4 ns record both lie in the fourth bin, and LO feedthrough reads 0 dBc against the difference tone for any circuit. The sum tone at 3 GHz also holds the LO's third harmonic. Held: worked from the stimulus of the plan, and shown in numpy by ``tests/test_tones.py``.
      - serious
@@ -85,3 +87,249 @@ Cases of the second review
      - serious
      - The integral check uses separate pulses small enough not to compress the multiplier, and the DC inputs of the gain measurement are applied only after the auto-zero ends. The ±25% limit stays.
      - The integral check in the pulse bench's post script. Not built yet: ``unbuilt:check:integral`` and ``nepcorr:spec:integral*``, whose pending reasons carry this rule.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 27 38
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - C1
+     - The loads carried the correction pair's current as well as the quad's.
+     - serious
+     - Superseded. The correction pair went with the auto-zero loop.
+     - None. Kept for the record.
+   * - C2
+     - The correction pair's floating gates leaked the outputs.
+     - serious
+     - Superseded. The correction pair went with the auto-zero loop.
+     - None. Kept for the record.
+   * - C3
+     - The auto-zero did not settle in 0.8 ns, and a one-period bench depended on its start.
+     - serious
+     - Superseded. The auto-zero loop was dropped.
+     - None. Kept for the record.
+   * - C4
+     - Inverting RF does not clean the difference-tone bin at LO = 1 GHz, because RF mixed with the LO's third harmonic flips with RF.
+     - minor
+     - At LO = 1 GHz a second pair of runs shifts both tones by 90°, and the two difference-tone phasors are averaged.
+     - Open. The two-tone bench's post script, with a synthetic third-harmonic case in its tests. Not built yet: ``unbuilt:bench:two_tone`` and ``stretch:st_gain_error``.
+   * - C5
+     - The CI bench budget was not recounted.
+     - minor
+     - The budget is recounted for the benches as planned.
+     - Open. The first extracted layout's CI run with the time of each step taken from its log. Not built yet, because the benches that dominate the budget are not written (``unbuilt:bench:lo_only``, ``unbuilt:bench:pulse``, ``unbuilt:bench:two_tone``).
+   * - C6
+     - The auto-zero switches left nine times the budgeted error on the hold capacitors.
+     - serious
+     - Superseded. The auto-zero loop was dropped.
+     - None. Kept for the record.
+   * - C7
+     - A preamplifier loop with low-transconductance storage could not settle within the phase.
+     - serious
+     - Superseded. The auto-zero loop was dropped.
+     - None. Kept for the record.
+
+Review of the commutator
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 27 38
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - D1
+     - The clear left a start value that the commutator could not remove.
+     - serious
+     - Superseded. The commutator was dropped for the foreground trim.
+     - None. Kept for the record.
+   * - D2
+     - PMOS switches at the integrating outputs could not conduct at ss -40 C, or loaded the outputs.
+     - serious
+     - Superseded. The commutator was dropped for the foreground trim.
+     - None. Kept for the record.
+   * - D3
+     - The exchanged capacitance carried the integrated voltage, and correlated terms were added as independent.
+     - serious
+     - Superseded. The commutator was dropped for the foreground trim.
+     - None. Kept for the record.
+   * - D4
+     - The own ``tau_o`` row and the offset study still described the old design.
+     - minor
+     - Superseded with the commutator. The ``tau_o`` row's 20 ns stays.
+     - None. Kept for the record.
+
+Review of the commutator at the cascodes' sources
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 27 38
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - E1
+     - The all-on clear made a differential pair of the cascodes.
+     - serious
+     - Superseded. The commutator was dropped for the foreground trim.
+     - None. Kept for the record.
+   * - E2
+     - The cascodes' own mismatch was not cancelled during the window.
+     - serious
+     - Superseded. The commutator was dropped for the foreground trim.
+     - None. Kept for the record.
+   * - E3
+     - Each change of state cost signal.
+     - minor
+     - Superseded. The commutator was dropped for the foreground trim.
+     - None. Kept for the record.
+
+Simulations of the commutator
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 27 38
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - B1
+     - Two cascode levels halved the cascodes' offset but left 21 to 24 mV at 3 sigma.
+     - serious
+     - Superseded. The commutator, the second cascode level and the dump were dropped.
+     - None. Kept for the record.
+   * - B2
+     - No commutator arrangement held the LO-only row and the peak together.
+     - serious
+     - Superseded. The offset is trimmed in the foreground by a current DAC.
+     - None. Kept for the record.
+
+Review of the offset study and the sizing
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 27 38
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - R1
+     - The study ran three corners, and the sizing needs five.
+     - serious
+     - The sizing runs the five corners, with each corner's passives.
+     - Covered. ``make sizing`` at commit 3e7945f printed a table for tt, ss_cold, ss_hot, ff_cold and ff_hot, with C_int at each corner's MiM (19.6 fF at ff to 28.7 fF at ss). The LO-only row will run at five corners on the schematic (``unbuilt:bench:lo_only``).
+   * - R2
+     - The residue was read where the operating point had already cleared the outputs, so it read about zero for any switch.
+     - serious
+     - The pulse bench runs on to 7.70 ns and reads the residue at 7.50 ns, 1.00 ns after RST rises in the next period.
+     - Open. The pulse bench's ``residue_mv`` and the residue fault. Not built yet: ``unbuilt:bench:pulse``, ``nepcorr:spec:residue*`` and ``unbuilt:fault:reset_switch_width``.
+   * - R3
+     - The commutator residual check compared a figure that other terms exceed.
+     - serious
+     - Superseded with the commutator.
+     - None. Kept for the record.
+   * - R4
+     - An ideal CMFB would have decided the common-mode term that the study measured.
+     - serious
+     - Superseded with the commutator. The sized CMFB is drawn in transistors.
+     - None. Kept for the record.
+   * - R5
+     - The sizing's offset sum left out the terms that B1 measured.
+     - serious
+     - Superseded with the commutator. The sizing's offset lines are those of the trim.
+     - None. Kept for the record.
+
+Simulation of the foreground trim
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 27 38
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - T1
+     - The peak at ss 85 C was only 2% over the sizing's margin of 1.4, before the DAC's capacitance and the high MiM corner.
+     - serious
+     - The sizing counts the DAC and the corner's MiM in the leaky peak, and makes C_int smaller.
+     - Covered by the sizing. ``make sizing`` at commit 3e7945f: ``leaky peak, margin over 100 mV`` is worst at ss_hot (158.5 mV, 1.59). On the schematic, the pulse bench's ``peak_mv`` at ss_hot. Not built yet: ``unbuilt:bench:pulse`` and ``nepcorr:spec:pulse_peak*``.
+   * - T2
+     - The trim holds only near the temperature at which it was made (1.0 to 1.3 mV/C).
+     - serious
+     - The LO-only bench trims at each corner's own temperature, and the datasheet states when to trim again.
+     - Open. A drift run on the schematic at tt, ss -40 C and ff -40 C with 30 seeds. Not built yet: ``unbuilt:bench:lo_only``.
+   * - T3
+     - The trim hides a quad device narrowed by 25%.
+     - serious
+     - The LO-only bench prints ``trim_ua``, and the own row ``trim_current`` holds it at 19 uA or less in every sample.
+     - Open. The ``trim_current`` row at every corner, with a case just past 19 uA. Not built yet: ``nepcorr:spec:trim_current*`` and ``unbuilt:fault:quad_device_width``.
+   * - T4
+     - A search with a stored gain fails beyond 12% of gain error.
+     - serious
+     - The search corrects its gain by a bounded secant step, stops within 0.6 of a code step, and uses at most four windows.
+     - Open. The search's unit tests and the ``windows`` figure of the LO-only bench. Not built yet: ``unbuilt:bench:lo_only``.
+   * - T5
+     - A DAC of separate unit fingers is too large and too slow to simulate.
+     - serious
+     - A coarse DAC of 4 bits and a fine DAC of 6 bits, both of identical 3/1 um unit fingers, the fine one fed a divided current.
+     - Covered by the sizing for area and structure. ``make sizing`` at commit 3e7945f: the ``trim DAC`` line gives 276 um² of device area (under 300 um²). ``DAC fine range over a coarse step`` is least at ss_cold (1.24), and ``DAC range`` is narrowest there (±17.4 uA). Open: the code sweep and the window's run time on the schematic (``unbuilt:schematic:correlator``, ``unbuilt:bench:lo_only``). The fine range passes a coarse step, so the sweep steps back at each coarse carry by design, and its pass rule must allow for that.
+
+Review of the trim plan
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 27 38
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - V1
+     - The study's NMOS cascode gate was solved at 1.873 to 1.894 V, above the supply.
+     - serious
+     - LO common mode 1.40 V, VCASN from a PMOS in triode aimed at 1.675 V, and the NMOS cascodes widened to 33.18/0.3 um. Every bias node lies at least 0.1 V inside the rails.
+     - Covered by the sizing. ``make sizing`` at commit 3e7945f: the ``bias node`` lines are least at VCASN at every corner, 137 mV (tt), 133 mV (ss_cold), 149 mV (ss_hot), 122 mV (ff_cold) and 136 mV (ff_hot) from VDD. On the schematic, the ``op`` bench's ``bias_margin_mv`` and ``headroom_mv``. Not built yet: ``unbuilt:schematic:correlator`` and ``nepcorr:spec:headroom*``.
+   * - V2
+     - The DAC loads the outputs through the cascodes, and a PMOS DAC cut tau_o from 42.6 to 29.5 ns at tt.
+     - serious
+     - The sizing counts the DAC's conductance and capacitance at the loads' drains, and finds tau_o at codes 0, 512 and 1023.
+     - Covered by the sizing. ``make sizing`` at commit 3e7945f: ``DAC at a load drain`` is 1.643 to 2.985 uS and 10.43 to 14.37 fF, ``g_o, trim DAC through the PMOS cascode`` 0.05 to 0.06 uS, and ``C_eff`` 0.4 to 0.6 fF more than without the DAC. ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (90.8 ns, codes 0 and 1023). On the schematic, the ``op`` bench's ``tau_o_ns`` at the three codes. Not built yet: ``nepcorr:spec:tau_o*``.
+   * - V3
+     - A trim row in shares of the DAC's range is loosened by a larger DAC.
+     - serious
+     - The own row ``trim_current`` holds the correction current in uA, at most 19 uA in every sample, and the LO-only row counts as met only where it passes too.
+     - Open. The ``trim_current`` row on the schematic. Not built yet: ``nepcorr:spec:trim_current*`` and ``unbuilt:bench:lo_only``.
+   * - V4
+     - One noisy window is not a reading for the search.
+     - serious
+     - The receiver averages about 32 windows for each reading, and the search takes a secant only from codes at least 20 apart.
+     - Covered by the sizing for the noise figure. ``make sizing`` at commit 3e7945f: ``noise of one window`` is greatest at ff_hot (2.44 mV rms), above the fine code step at every corner. The search's tests on a noisy plant are open (``unbuilt:bench:lo_only``).
+   * - V5
+     - The CI budget did not add up on two cores, and the quad fault needs more windows.
+     - serious
+     - The budget assumes one LO-only window of 2 s, and the search stops once two windows read past the band at the same rail.
+     - Open. The LO-only bench's run time on the first schematic and the first extracted layout. Not built yet: ``unbuilt:bench:lo_only``.

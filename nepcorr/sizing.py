@@ -609,7 +609,7 @@ def size(workers: int, folder: Path = BUILD, seeds: int = SEEDS, log=print) -> d
     for attempt in range(1, 8):
         design = choose(**options)
         log(f"sizing pass {attempt}: C_int side {options['cint_side']:.2f} um, switch PMOS "
-            f"{options['switch_pw']:.1f} um, coarse unit {options['coarse_current'] * 1e9:.0f} nA")
+            f"{options['switch_pw']:.1f} um, coarse unit target {options['coarse_current'] * 1e9:.0f} nA")
         raw = simulate(design, folder / f"pass{attempt}", workers, seeds=0)
         figures = {corner: corner_figures(design, corner, raw[corner], choice) for corner in CORNERS}
         history.append({"options": dict(options), "peak_mv": {c: f["peak_mv"] for c, f in figures.items()}})
