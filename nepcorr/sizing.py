@@ -403,6 +403,7 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     figures["tail_ua"] = devices["MTAIL"]["id"] * 1e6
     figures["bleed_ua"] = bleed * 1e6
     figures["quad_side_ua"] = quad_side * 1e6
+    figures["tail_rf_cm_ua"] = [raw[name]["devices"]["MTAIL"]["id"] * 1e6 for name in ("op_low", "op_high")]
     figures["quad_side_rf_cm_ua"] = [raw[name]["devices"]["MQ1"]["id"] * 1e6 + raw[name]["devices"]["MQ2"]["id"] * 1e6
                                      for name in ("op_low", "op_high")]
 
@@ -686,6 +687,7 @@ def table_rows(figures: dict, design: cell.Design, choice: pulse.PulseChoice) ->
     rows = [
         ("tau_m", f"{choice.tau_m * 1e9:.3f} ns"),
         ("tail current I_T", f"{f['tail_ua']:.0f} uA"),
+        ("I_T at RF CM -50 / +50 mV", "{:.0f} / {:.0f} uA".format(*f["tail_rf_cm_ua"])),
         ("bleed current, each side", f"{f['bleed_ua']:.0f} uA"),
         ("quad current, each side", f"{f['quad_side_ua']:.1f} uA"),
         ("quad current at RF CM -50 / +50 mV", "{:.1f} / {:.1f} uA".format(*f["quad_side_rf_cm_ua"])),
