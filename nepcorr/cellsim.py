@@ -10,6 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from nepcorr import cell, gmid
+from nepcorr.analysis.switch import SwitchError, simulate_ron
+from nepcorr.primitives.base import ParameterError
+from nepcorr.primitives.reset_switch import ResetSwitch
 
 VDD = 1.8
 RF_CM = 1.2
@@ -218,7 +221,7 @@ def transfer_deck(design: cell.Design, corner: str, point: dict) -> str:
     rf = next(dev for dev in cell.devices(d) if dev.name == "MRFP")
     quad = next(dev for dev in cell.devices(d) if dev.name == "MQ1")
     text = "sizing multiplier transfer\n" + header(corner)
-    text += f"VXA XA 0 {nodes['XA']:g}\nVXB XB 0 {nodes['XB']:g}\nITAIL TAIL 0 {point['tail_current']:g}\n"
+    text += f"VXA XA 0 {nodes['XA']:g}\nVXB XB 0 {nodes['XB']:g}\nITAIL TAIL 0 {point['devices']['MTAIL']['id']:g}\n"
     text += f"VRD RD 0 0\nVRCM RCM 0 {RF_CM:g}\nERFP RFP RCM RD 0 0.5\nERFN RFN RCM RD 0 -0.5\n"
     text += (f"XRFP XA RFP TAIL 0 {cell.MODELS['nmos']} L={rf.l:g} W={rf.w:g} nf={rf.fingers}\n"
              f"XRFN XB RFN TAIL 0 {cell.MODELS['nmos']} L={rf.l:g} W={rf.w:g} nf={rf.fingers}\n")
@@ -265,27 +268,16 @@ def transfer(design: cell.Design, corner: str, point: dict, folder: Path) -> dic
 
 # Reset switch
 
-def switch_deck(design: cell.Design, corner: str) -> str:
-    """The closed switch and its dummies, both ends at VCM, with 1 uA forced through."""
-    names = ("MSWN", "MSWP", "MSWNDP", "MSWPDP", "MSWNDN", "MSWPDN")
-    text = "sizing reset switch\n" + header(corner)
-    text += f"VDD VDD 0 {VDD}\nVSS VSS 0 0\nVRST RST 0 {VDD}\nVRSTB RSTB 0 0\nVB OUTN 0 {VCM:g}\n"
-    text += f"VA A 0 {VCM:g}\nVSENSE A OUTP 0\n"
-    for device in cell.devices(design):
-        if device.name in names:
-            text += device.line() + "\n"
-    text += ".control\nop\nlet i0 = i(VSENSE)\nprint i0\nalter VA dc=" + f"{VCM + 1e-3:g}" + "\nop\n"
-    text += "let i1 = i(VSENSE)\nprint i1\n"
-    return text + ".endc\n.end\n"
-
-
 def switch_resistance(design: cell.Design, corner: str, folder: Path) -> float:
-    values = run(switch_deck(design, corner), folder, f"reset switch at {corner}")
-    where = f"reset switch at {corner} in {folder}"
-    current = need(values, "i1", where) - need(values, "i0", where)
-    if current <= 0:
-        raise CellError(f"{where}: 1 mV drives {current:g} A through the switch")
-    return 1e-3 / current
+    """R_on of the sized switch, as the reset_switch primitive, at the corner's process and temperature."""
+    settings = gmid.CORNERS[corner]
+    try:
+        switch = ResetSwitch(wn=design.switch_nw, wp=design.switch_pw, l=design.switch_l,
+                             fingers=design.switch_fingers)
+        return simulate_ron({"sized": switch.spice()}, run_dir=folder, vcm=VCM, vdd=VDD,
+                            temp_c=settings.temp, corner=settings.process)["sized"]
+    except (ParameterError, SwitchError) as error:
+        raise CellError(f"reset switch at {corner}: {error}") from error
 
 
 # Trim DAC

@@ -194,7 +194,7 @@ def choose(fine_ratio: float = 1 / 12, coarse_current: float = 1.689e-6, switch_
 
 # Multiplier gain
 
-def product_current(transfer: dict, bleed: float, t: np.ndarray, v_rf: np.ndarray, v_lo: np.ndarray) -> np.ndarray:
+def product_current(transfer: dict, bleed: float, v_rf: np.ndarray, v_lo: np.ndarray) -> np.ndarray:
     """The differential output current I(DN) - I(DP) for input waveforms, from the DC transfers."""
     quad = RegularGridInterpolator((transfer["i_pair"], transfer["v_lo"]), transfer["quad_difference"],
                                    bounds_error=True)
@@ -214,7 +214,7 @@ def pulse_gain(transfer: dict, bleed: float, tau_m: float, vpp: float = VPP) -> 
     t = np.linspace(CENTRE - 2e-9, CENTRE + 2e-9, 4001)
     v_rf = pulse.waveform(t, vpp, tau_m, CENTRE)
     v_lo = pulse.waveform(t, vpp, tau_m, CENTRE)
-    current = product_current(transfer, bleed, t, v_rf, v_lo)
+    current = product_current(transfer, bleed, v_rf, v_lo)
     charge = np.trapezoid(current, t)
     product = np.trapezoid(v_rf * v_lo, t)
     return {"k": charge / product, "t": t, "current": current, "charge": charge, "product": product}
@@ -225,9 +225,8 @@ def small_signal_gain(transfer: dict, bleed: float, step: float = 0.005) -> floa
     values = {}
     for rf_sign in (-1, 1):
         for lo_sign in (-1, 1):
-            t = np.zeros(1)
             values[(rf_sign, lo_sign)] = product_current(
-                transfer, bleed, t, np.array([rf_sign * step]), np.array([lo_sign * step]))[0]
+                transfer, bleed, np.array([rf_sign * step]), np.array([lo_sign * step]))[0]
     return (values[(1, 1)] - values[(1, -1)] - values[(-1, 1)] + values[(-1, -1)]) / (4 * step * step)
 
 
@@ -381,7 +380,6 @@ def simulate(design: cell.Design, folder: Path, workers: int, seeds: int = 0) ->
     # Transfers and DAC need the corner's operating point
     for corner in CORNERS:
         point = raw[corner]["op"]
-        point["tail_current"] = point["devices"]["MTAIL"]["id"]
         raw[corner]["transfer"] = cellsim.transfer(design, corner, point, folder / corner / "transfer")
         raw[corner]["dac"] = cellsim.dac_currents(design, corner, point, folder / corner / "dac")
     return raw

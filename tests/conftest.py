@@ -12,6 +12,25 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
+@pytest.fixture(scope="session")
+def design():
+    """The sized cell, from the tt tables and the sizing's converged options."""
+    from nepcorr import sizing
+
+    print("choosing the sizes from the tt tables")
+    return sizing.choose()
+
+
+@pytest.fixture(scope="session")
+def point(design, tmp_path_factory):
+    """The sized cell's operating point at tt, with RST asserted."""
+    from nepcorr import cellsim
+
+    folder = tmp_path_factory.mktemp("op")
+    print(f"operating point at tt in {folder}")
+    return cellsim.operating_point(design, "tt", folder)
+
+
 @pytest.fixture
 def needs_magic():
     if shutil.which("magic") is None:

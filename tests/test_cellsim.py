@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from nepcorr import cell, cellsim, pulse, sizing
+from nepcorr import cell, cellsim, pulse
 from nepcorr.analysis.switch import hand_ron
 from nepcorr.cellsim import CellError
 
@@ -21,19 +21,6 @@ EDGE = 50e-12
 
 def deviation(hand, simulated):
     return hand / simulated - 1
-
-
-@pytest.fixture(scope="module")
-def design():
-    print("choosing the sizes from the tt tables")
-    return sizing.choose()
-
-
-@pytest.fixture(scope="module")
-def point(design, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("op")
-    print(f"operating point at tt in {folder}")
-    return cellsim.operating_point(design, "tt", folder)
 
 
 # Headroom

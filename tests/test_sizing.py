@@ -215,21 +215,6 @@ def test_choose_stops_on_missing_tables(monkeypatch, tmp_path):
 
 # Multiplier gain against the tables
 
-@pytest.fixture(scope="module")
-def design():
-    print("choosing the sizes from the tt tables")
-    return sizing.choose()
-
-
-@pytest.fixture(scope="module")
-def point(design, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("op")
-    print(f"operating point at tt in {folder}")
-    point = cellsim.operating_point(design, "tt", folder)
-    point["tail_current"] = point["devices"]["MTAIL"]["id"]
-    return point
-
-
 def test_small_signal_gain_agrees_with_tables(design, point, tmp_path):
     print("DC transfers of the RF pair and the quad at tt")
     transfer = cellsim.transfer(design, "tt", point, tmp_path)

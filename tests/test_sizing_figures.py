@@ -7,16 +7,11 @@ from nepcorr import cell, cellsim, gmid, sizing
 
 
 @pytest.fixture(scope="module")
-def design():
-    return sizing.choose()
-
-
-@pytest.fixture(scope="module")
-def typical(design, tmp_path_factory):
+def typical(design, point, tmp_path_factory):
     folder = tmp_path_factory.mktemp("typical")
-    print("running the tt operating points and the output admittance")
+    print("running the tt operating point with the outputs held, and the output admittance")
     return {
-        "op": cellsim.operating_point(design, "tt", folder / "op"),
+        "op": point,
         "open": cellsim.operating_point(design, "tt", folder / "open", held=True, reset=False),
         "ac": cellsim.admittance(design, "tt", folder / "ac"),
         "folder": folder,
@@ -84,8 +79,7 @@ def test_unknown_corner_is_refused():
 
 
 def test_quad_transfer_is_odd_in_the_lo_input(design, typical, tmp_path):
-    point = dict(typical["op"], tail_current=typical["op"]["devices"]["MTAIL"]["id"])
-    transfer = cellsim.transfer(design, "tt", point, tmp_path / "transfer")
+    transfer = cellsim.transfer(design, "tt", typical["op"], tmp_path / "transfer")
     difference = transfer["quad_difference"]
     middle = len(transfer["v_lo"]) // 2
     row = int(np.argmin(abs(transfer["i_pair"] - 125e-6)))
