@@ -3,7 +3,7 @@ Design review
 
 These tables carry every finding of the design review of the correlator architecture, the cases of the second review of the plan, and the findings of the later reviews and simulations into the project. A row names the case that fails, how serious it is, the fix that the design takes, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching ``unbuilt`` or ``nepcorr:spec`` row stays in ``signoff/pending`` until it is.
 
-The sizing code is built. A row that it covers names the line of its output, with the worst figure and its corner, from the run of ``make sizing`` at commit 76dc0fc (see Sizing of the correlator). The correlator's schematic, its benches and its layout are not built yet, so no row has been simulated on the drawn cell, and the benches on the schematic will check the same figures later. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
+The sizing code is built. A row that it covers names the line of its output, with the worst figure and its corner, from the run of ``make sizing`` at commit ea1b2a4 (see Sizing of the correlator). The correlator's schematic, its benches and its layout are not built yet, so no row has been simulated on the drawn cell, and the benches on the schematic will check the same figures later. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
 
 The auto-zero loop and then the output commutator were dropped for a foreground trim. The findings that concern only them are marked superseded and kept for the record.
 
@@ -23,7 +23,7 @@ Findings of the design review
      - The outputs do not integrate. The first plan's quad devices (17.3/0.15 um at 175 uA) give g_o near 0.4 mS, so tau_o = 2 C_eff / g_o is 0.2 ns and a synchronized pulse has decayed to 0.4 mV by 4.95 ns.
      - serious
      - Bleed sources carry most of the RF pair's current, so the quad carries about 125 uA a side with L = 0.5 um, and one cascode on each side (NMOS on the quad's drains, PMOS on the loads) raises the output resistance. tau_o stays over 20 ns at every corner.
-     - Sizing, ``make sizing`` at commit 76dc0fc: ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (90.8 ns), and ``g_o, each output (AC)`` is greatest there (2.22 uS). The own row ``tau_o`` now asks for 20 ns. On the schematic, the ``op`` bench's ``tau_o_ns`` held by that row, and the narrow reset switch fault on the residue row. Not built yet: ``nepcorr:spec:tau_o*`` and ``unbuilt:fault:reset_switch_width`` stay pending. The quad's long channel is in the ``switch_quad`` cell (L = 0.5 um), which is signed off for DRC, LVS and extraction.
+     - Sizing, ``make sizing`` at commit ea1b2a4: ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (90.8 ns), and ``g_o, each output (AC)`` is greatest there (2.22 uS). The own row ``tau_o`` now asks for 20 ns. On the schematic, the ``op`` bench's ``tau_o_ns`` held by that row, and the narrow reset switch fault on the residue row. Not built yet: ``nepcorr:spec:tau_o*`` and ``unbuilt:fault:reset_switch_width`` stay pending. The quad's long channel is in the ``switch_quad`` cell (L = 0.5 um), which is signed off for DRC, LVS and extraction.
    * - 2
      - The auto-zero stores its correction at V_az = dI / (g_az + g_o), not at zero, and the second clear leaves dI g_o / (g_az + g_o), 34 mV at 3 sigma at tt with the first plan's figures.
      - serious
@@ -43,12 +43,12 @@ Findings of the design review
      - The tail node sits at 0.13 V at ss -40 C with the RF common mode at 1.0 V, below what a cascode mirror needs.
      - serious
      - RF common mode 1.2 V, VCM 1.2 V, and a tail without cascode. The sized cell's LO common mode is 1.40 V (V1).
-     - Sizing, ``make sizing`` at commit 76dc0fc: ``least VDS - VDSAT at RF CM -50 / +50 mV`` is worst at ss_hot (52 mV, MCPN, RF CM -50 mV), ``least VDS - VDSAT, tail`` at ss_hot (100 mV, MTAIL), and ``tail node`` is lowest at ss_cold (0.222 V). The sizing prints I_T and the quad current at RF CM ±50 mV. I_T moves least at ff_cold (1376 / 1406 uA) and most at ss_cold (1365 / 1411 uA) and ss_hot (1386 / 1432 uA), and the quad current most at ss_hot (108.4 / 131.1 uA against 121.7 uA). On the schematic, the ``op`` bench's ``tail_v`` and ``headroom_mv``, held by the own row ``headroom``. Not built yet: ``nepcorr:spec:headroom*``.
+     - Sizing, ``make sizing`` at commit ea1b2a4: ``least VDS - VDSAT at RF CM -50 / +50 mV`` is worst at ss_hot (52 mV, MCPN, RF CM -50 mV), ``least VDS - VDSAT, tail`` at ss_hot (100 mV, MTAIL), and ``tail node`` is lowest at ss_cold (0.222 V). The sizing prints I_T and the quad current at RF CM ±50 mV. I_T moves least at ff_cold (1376 / 1406 uA) and most at ss_cold (1365 / 1411 uA) and ss_hot (1386 / 1432 uA), and the quad current most at ss_hot (108.4 / 131.1 uA against 121.7 uA). On the schematic, the ``op`` bench's ``tail_v`` and ``headroom_mv``, held by the own row ``headroom``. Not built yet: ``nepcorr:spec:headroom*``.
    * - 6
      - The reset switch is weak at VCM = 1.0 V, and a 0.40 ns second clear leaves 7.4 mV of the auto-zero voltage.
      - serious
      - VCM = 1.2 V, and the PMOS half sized with its n-well at 1.8 V. The switch and its dummies count in C_eff. The sizing widened the PMOS to 13.5/0.15 um. The second clear went with the auto-zero loop.
-     - Sizing, ``make sizing`` at commit 76dc0fc: ``residue at 7.50 ns`` is worst at ss_cold (0.596 mV, against 2.5 mV), as is ``R_on, R_on C_eff`` (1354 ohm, 0.162 ns). The ``reset_switch`` primitive is in the library. On the schematic, the pulse bench's residue at ss_cold. Not built yet: ``nepcorr:spec:residue*``, ``unbuilt:bench:pulse`` and ``unbuilt:fault:reset_switch_width``.
+     - Sizing, ``make sizing`` at commit ea1b2a4: ``residue at 7.50 ns`` is worst at ss_cold (0.627 mV, against 2.5 mV), as is ``R_on, R_on C_eff`` (1366 ohm, 0.164 ns). The ``reset_switch`` primitive is in the library. On the schematic, the pulse bench's residue at ss_cold. Not built yet: ``nepcorr:spec:residue*``, ``unbuilt:bench:pulse`` and ``unbuilt:fault:reset_switch_width``.
    * - 7
      - CI does not finish within 60 minutes on two cores with 20 s LO-only runs.
      - serious
@@ -58,7 +58,7 @@ Findings of the design review
      - The peak budget assumes an ideal integrator, and the first plan reaches 89 mV against 100 mV at ss 85 C.
      - serious
      - The sizing code predicts the peak with a leaky-integrator model driven by the pulse product through the cell's DC transfers, which count the compression, and aims for a margin near 1.5 at the worst corner.
-     - Sizing, ``make sizing`` at commit 76dc0fc: ``leaky peak, margin over 100 mV`` is worst at ss_hot (158.5 mV, 1.59), with ``V_ideal`` 159.2 mV there. On the schematic, the pulse bench at ss_hot, printing ``peak_mv`` beside these predictions. Not built yet: ``unbuilt:bench:pulse`` and ``nepcorr:spec:pulse_peak*``.
+     - Sizing, ``make sizing`` at commit ea1b2a4: ``leaky peak, margin over 100 mV`` is worst at ss_hot (158.5 mV, 1.59), with ``V_ideal`` 159.2 mV there. On the schematic, the pulse bench at ss_hot, printing ``peak_mv`` beside these predictions. Not built yet: ``unbuilt:bench:pulse`` and ``nepcorr:spec:pulse_peak*``.
 
 Cases of the second review
 --------------------------
@@ -76,7 +76,7 @@ Cases of the second review
      - The plan integrates from 2.90 to 5.00 ns, 2.10 ns of the required 5 ns window. Pulses centred at 1.65 ns fall in the auto-zero phase and are cleared, so a correlation of over 100 mV reads near 0 mV, while every bench centres its pulses at 3.60 ns and passes. The LO-only row is eased too, because offset builds for 2.05 ns (1 - exp(-2.05 / 5) = 0.34) instead of 5 ns (0.63). Held: the phase table of the plan gives these times.
      - serious
      - The integrate phase lasts a full 5 ns, and the clear and auto-zero phases come before it in a longer period. The leak and offset budgets are worked for T_int = 5 ns. The plan's fallback of shortening the integrate phase is dropped.
-     - Sizing, ``make sizing`` at commit 76dc0fc: the leaky model integrates from 1.25 to 6.25 ns, and ``held fraction at 6.25 ns`` is least at ff_hot (0.978). ``untrimmed end value at 3 sigma`` and the code step use T_int = 5 ns (untrimmed end value greatest at ff_cold, 232 mV). On the schematic, the pulse bench with early and late pulses as well as centred ones, and the LO-only row read at the end of a 5 ns integrate phase. Not built yet: ``unbuilt:bench:pulse`` and ``unbuilt:bench:lo_only``, whose pending reasons carry this rule.
+     - Sizing, ``make sizing`` at commit ea1b2a4: the leaky model integrates from 1.25 to 6.25 ns, and ``held fraction at 6.25 ns`` is least at ff_hot (0.978). ``untrimmed end value at 3 sigma`` and the code step use T_int = 5 ns (untrimmed end value greatest at ff_cold, 232 mV). On the schematic, the pulse bench with early and late pulses as well as centred ones, and the LO-only row read at the end of a 5 ns integrate phase. Not built yet: ``unbuilt:bench:pulse`` and ``unbuilt:bench:lo_only``, whose pending reasons carry this rule.
    * - S2
      - At lo_ghz = 1.0 the RF tone is at 2 GHz, so the difference tone is at 1 GHz, the LO's own frequency. On a 4 ns record both lie in the fourth bin, and LO feedthrough reads 0 dBc against the difference tone for any circuit. The sum tone at 3 GHz also holds the LO's third harmonic. Held: worked from the stimulus of the plan, and shown in numpy by ``tests/test_tones.py``.
      - serious
@@ -236,7 +236,7 @@ Review of the offset study and the sizing
      - The study ran three corners, and the sizing needs five.
      - serious
      - The sizing runs the five corners, with each corner's passives.
-     - Covered. ``make sizing`` at commit 76dc0fc printed a table for tt, ss_cold, ss_hot, ff_cold and ff_hot, with C_int at each corner's MiM (19.6 fF at ff to 28.7 fF at ss). The LO-only row will run at five corners on the schematic (``unbuilt:bench:lo_only``).
+     - Covered. ``make sizing`` at commit ea1b2a4 printed a table for tt, ss_cold, ss_hot, ff_cold and ff_hot, with C_int at each corner's MiM (19.6 fF at ff to 28.7 fF at ss). The LO-only row will run at five corners on the schematic (``unbuilt:bench:lo_only``).
    * - R2
      - The residue was read where the operating point had already cleared the outputs, so it read about zero for any switch.
      - serious
@@ -274,7 +274,7 @@ Simulation of the foreground trim
      - The peak at ss 85 C was only 2% over the sizing's margin of 1.4, before the DAC's capacitance and the high MiM corner.
      - serious
      - The sizing counts the DAC and the corner's MiM in the leaky peak, and makes C_int smaller.
-     - Covered by the sizing. ``make sizing`` at commit 76dc0fc: ``leaky peak, margin over 100 mV`` is worst at ss_hot (158.5 mV, 1.59). On the schematic, the pulse bench's ``peak_mv`` at ss_hot. Not built yet: ``unbuilt:bench:pulse`` and ``nepcorr:spec:pulse_peak*``.
+     - Covered by the sizing. ``make sizing`` at commit ea1b2a4: ``leaky peak, margin over 100 mV`` is worst at ss_hot (158.5 mV, 1.59). On the schematic, the pulse bench's ``peak_mv`` at ss_hot. Not built yet: ``unbuilt:bench:pulse`` and ``nepcorr:spec:pulse_peak*``.
    * - T2
      - The trim holds only near the temperature at which it was made (1.0 to 1.3 mV/C).
      - serious
@@ -294,7 +294,7 @@ Simulation of the foreground trim
      - A DAC of separate unit fingers is too large and too slow to simulate.
      - serious
      - A coarse DAC of 4 bits and a fine DAC of 6 bits, both of identical 3/1 um unit fingers, the fine one fed a divided current.
-     - Covered by the sizing for area and structure. ``make sizing`` at commit 76dc0fc: the ``trim DAC`` line gives 276 um² of device area (under 300 um²). ``DAC fine range over a coarse step`` is least at ss_cold (1.24), and ``DAC range`` is narrowest there (±17.4 uA). Open: the code sweep and the window's run time on the schematic (``unbuilt:schematic:correlator``, ``unbuilt:bench:lo_only``). The fine range passes a coarse step, so the sweep steps back at each coarse carry by design, and its pass rule must allow for that.
+     - Covered by the sizing for area and structure. ``make sizing`` at commit ea1b2a4: the ``trim DAC`` line gives 276 um² of device area (under 300 um²). ``DAC fine range over a coarse step`` is least at ss_cold (1.24), and ``DAC range`` is narrowest there (±17.4 uA). Open: the code sweep and the window's run time on the schematic (``unbuilt:schematic:correlator``, ``unbuilt:bench:lo_only``). The fine range passes a coarse step, so the sweep steps back at each coarse carry by design, and its pass rule must allow for that.
 
 Review of the trim plan
 -----------------------
@@ -312,12 +312,12 @@ Review of the trim plan
      - The study's NMOS cascode gate was solved at 1.873 to 1.894 V, above the supply.
      - serious
      - LO common mode 1.40 V, VCASN from a PMOS in triode aimed at 1.675 V, and the NMOS cascodes widened to 33.18/0.3 um. Every bias node lies at least 0.1 V inside the rails.
-     - Covered by the sizing. ``make sizing`` at commit 76dc0fc: the ``bias node`` lines are least at VCASN at every corner, 137 mV (tt), 133 mV (ss_cold), 149 mV (ss_hot), 122 mV (ff_cold) and 136 mV (ff_hot) from VDD. On the schematic, the ``op`` bench's ``bias_margin_mv`` and ``headroom_mv``. Not built yet: ``unbuilt:schematic:correlator`` and ``nepcorr:spec:headroom*``.
+     - Covered by the sizing. ``make sizing`` at commit ea1b2a4: the ``bias node`` lines are least at VCASN at every corner, 137 mV (tt), 133 mV (ss_cold), 149 mV (ss_hot), 122 mV (ff_cold) and 136 mV (ff_hot) from VDD. On the schematic, the ``op`` bench's ``bias_margin_mv`` and ``headroom_mv``. Not built yet: ``unbuilt:schematic:correlator`` and ``nepcorr:spec:headroom*``.
    * - V2
      - The DAC loads the outputs through the cascodes, and a PMOS DAC cut tau_o from 42.6 to 29.5 ns at tt.
      - serious
      - The sizing counts the DAC's conductance and capacitance at the loads' drains, and finds tau_o at codes 0, 512 and 1023.
-     - Covered by the sizing. ``make sizing`` at commit 76dc0fc: ``DAC at a load drain`` is 1.643 to 2.985 uS and 10.43 to 14.37 fF, ``g_o, trim DAC through the PMOS cascode`` 0.05 to 0.06 uS, and ``C_eff`` 0.4 to 0.6 fF more than without the DAC. ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (90.8 ns, codes 0 and 1023). On the schematic, the ``op`` bench's ``tau_o_ns`` at the three codes. Not built yet: ``nepcorr:spec:tau_o*``.
+     - Covered by the sizing. ``make sizing`` at commit ea1b2a4: ``DAC at a load drain`` is 1.643 to 2.985 uS and 10.43 to 14.37 fF, ``g_o, trim DAC through the PMOS cascode`` 0.05 to 0.06 uS, and ``C_eff`` 0.4 to 0.6 fF more than without the DAC. ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (90.8 ns, codes 0 and 1023). On the schematic, the ``op`` bench's ``tau_o_ns`` at the three codes. Not built yet: ``nepcorr:spec:tau_o*``.
    * - V3
      - A trim row in shares of the DAC's range is loosened by a larger DAC.
      - serious
@@ -327,7 +327,7 @@ Review of the trim plan
      - One noisy window is not a reading for the search.
      - serious
      - The receiver averages about 32 windows for each reading, and the search takes a secant only from codes at least 20 apart.
-     - Covered by the sizing for the noise figure. ``make sizing`` at commit 76dc0fc: ``noise of one window`` is greatest at ff_hot (2.44 mV rms), above the fine code step at every corner. The search's tests on a noisy plant are open (``unbuilt:bench:lo_only``).
+     - Covered by the sizing for the noise figure. ``make sizing`` at commit ea1b2a4: ``noise of one window`` is greatest at ff_hot (2.44 mV rms), above the fine code step at every corner. The search's tests on a noisy plant are open (``unbuilt:bench:lo_only``).
    * - V5
      - The CI budget did not add up on two cores, and the quad fault needs more windows.
      - serious

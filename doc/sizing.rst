@@ -3,7 +3,7 @@ Sizing of the correlator
 
 The correlator cell is sized by code. The sizing takes each device size from gm/ID tables of the kit's 1.8 V FETs at tt, writes the cell as a netlist, and simulates it in ngspice at the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, each with its own passive corner). It then moves C_int, the reset switch, the trim DAC's coarse current, the CMFB's compensation capacitors, the tail's finger count and the bleed mirror's ratio toward their budgets, and repeats until nothing moves. A final pass adds 30 mismatch seeds at each corner. The schematic takes its sizes from the result.
 
-Every figure of the cell in this guide comes from one run, ``make sizing`` at commit 76dc0fc, and each section names that run again where it quotes figures. The study core's figures, quoted for comparison, are the plan's. The schematic and its benches are not built yet. They will check the same figures on the drawn cell.
+Every figure of the cell in this guide comes from one run, ``make sizing`` at commit ea1b2a4, and each section names that run again where it quotes figures. The study core's figures, quoted for comparison, are the plan's. The schematic and its benches are not built yet. They will check the same figures on the drawn cell.
 
 Running the sizing
 ------------------
@@ -54,7 +54,7 @@ This runs ``python -m nepcorr.gmid sweep --out nepcorr/tables`` and writes one C
 Sized values
 ------------
 
-The sizes below are those of the run of ``make sizing`` at commit 76dc0fc, read from the ``devices`` and ``capacitors`` entries of its json. Sizes do not change with the corner.
+The sizes below are those of the run of ``make sizing`` at commit ea1b2a4, read from the ``devices`` and ``capacitors`` entries of its json. Sizes do not change with the corner.
 
 Devices
 ~~~~~~~
@@ -197,12 +197,12 @@ All four capacitors are MiM capacitors of the mim_array primitive.
      - G to OUTN
      - 6.08 by 6.08
 
-In the run at commit 76dc0fc, C_int (both halves together) was 23.8 fF at tt, 28.7 fF at ss_cold and ss_hot (high MiM corner) and 19.6 fF at ff_cold and ff_hot (low MiM corner).
+In the run at commit ea1b2a4, C_int (both halves together) was 23.8 fF at tt, 28.7 fF at ss_cold and ss_hot (high MiM corner) and 19.6 fF at ff_cold and ff_hot (low MiM corner).
 
 Currents
 ~~~~~~~~
 
-The measured currents below are those that ``make sizing`` printed at commit 76dc0fc, as the range over the five corners with tt in parentheses. The design values are set by the sizes.
+The measured currents below are those that ``make sizing`` printed at commit ea1b2a4, as the range over the five corners with tt in parentheses. The design values are set by the sizes.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,7 @@ The measured currents below are those that ``make sizing`` printed at commit 76d
 Bias nodes
 ~~~~~~~~~~
 
-Every bias node of the cell is printed at every corner with its distance from the nearer rail. The figures are those of ``make sizing`` at commit 76dc0fc, in volts.
+Every bias node of the cell is printed at every corner with its distance from the nearer rail. The figures are those of ``make sizing`` at commit ea1b2a4, in volts.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +334,7 @@ Design choices
 Pulse
 ~~~~~
 
-tau_m is chosen to maximise the pulse's energy within 1 to 3 GHz while its half-power band stays inside that range. In the run at commit 76dc0fc this gave tau_m = 0.468 ns, a half-power band of 1.053 to 2.460 GHz and 89.7% of the energy within 1 to 3 GHz. At 144 mV p-p the correlation integral of two synchronized pulses is 1.738e-12 V²s.
+tau_m is chosen to maximise the pulse's energy within 1 to 3 GHz while its half-power band stays inside that range. In the run at commit ea1b2a4 this gave tau_m = 0.468 ns, a half-power band of 1.053 to 2.460 GHz and 89.7% of the energy within 1 to 3 GHz. At 144 mV p-p the correlation integral of two synchronized pulses is 1.738e-12 V²s.
 
 Tail and bleeds
 ~~~~~~~~~~~~~~~
@@ -346,7 +346,7 @@ The bleeds are 23 fingers a side of a PMOS cascode mirror whose cascode gates ar
 RF pair
 ~~~~~~~
 
-The RF pair (22.6/0.15 um, 5 fingers) is sized at a gm/ID of 8. This is low enough that its VGS leaves the pair's VDS above the tail's. In the run at commit 76dc0fc the pair's VDS at tt was 0.316 V (quad source node 0.585 V, tail node 0.269 V). The RF pair and the tail share the room between the quad source node and VSS, so they trade headroom when the RF common mode moves. The sizing therefore prints the least VDS - VDSAT and the quad current with the RF common mode 50 mV low and high.
+The RF pair (22.6/0.15 um, 5 fingers) is sized at a gm/ID of 8. This is low enough that its VGS leaves the pair's VDS above the tail's. In the run at commit ea1b2a4 the pair's VDS at tt was 0.316 V (quad source node 0.585 V, tail node 0.269 V). The RF pair and the tail share the room between the quad source node and VSS, so they trade headroom when the RF common mode moves. The sizing therefore prints the least VDS - VDSAT and the quad current with the RF common mode 50 mV low and high.
 
 Quad
 ~~~~
@@ -358,7 +358,7 @@ LO common mode and VCASN
 
 The LO common mode is 1.40 V, where the plan's study core used 1.50 V. VCASN is made by a PMOS in triode with its gate at VSS (MBCASN, 2.12/0.5 um), fed 25 uA by an IBIAS slave, and aimed at 1.675 V at tt. The NMOS cascodes' width (33.18/0.3 um, 7 fingers) is solved so that the quad keeps its VDS target of 0.22 V under that gate voltage. The json's notes give the resulting cascode VGS as 0.885 V over a quad drain of 0.790 V.
 
-This answers the design review, finding V1, where the study core's cascode gate sat above the supply. In the run at commit 76dc0fc VCASN was 1.651 to 1.678 V (1.663 V at tt), and every bias node lay at least 0.1 V inside the rails at every corner. The least distance for each corner was 137 mV (tt), 133 mV (ss_cold), 149 mV (ss_hot), 122 mV (ff_cold) and 136 mV (ff_hot), each at VCASN.
+This answers the design review, finding V1, where the study core's cascode gate sat above the supply. In the run at commit ea1b2a4 VCASN was 1.651 to 1.678 V (1.663 V at tt), and every bias node lay at least 0.1 V inside the rails at every corner. The least distance for each corner was 137 mV (tt), 133 mV (ss_cold), 149 mV (ss_hot), 122 mV (ff_cold) and 136 mV (ff_hot), each at VCASN.
 
 Loads and PMOS cascodes
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -370,9 +370,9 @@ CMFB
 
 Two triode NMOS sense the outputs (MTRP and MTRN, gates at OUTP and OUTN) and two triode NMOS carry the reference (MTRC1 and MTRC2, gates at VCM). Each pair sits under a common-gate NMOS at VBCM (MCMA over the sensed pair, MCMB over the reference pair). VBCM comes from a replica of the sensed branch (MPBCM, MCMR and MTRR), fed from the bleed mirror. A PMOS mirror (MPMA, MPMB) copies the sensed current into node G. A diode-connected PMOS at G (MPMG) takes the difference of the reference and the sensed currents, I_B - I_A = 25 uA, and is the master of the loads, which have five fingers to its one. At balance the sensed pair carries 50 uA and the reference pair 75 uA.
 
-Without compensation the common-mode loop was unstable, and a 5 uA common-mode step rang. MiM capacitors from G to each output (CCP and CCN) are therefore sized for an overshoot of 15 to 30% after a common-mode step at the worst corner. In the run at commit 76dc0fc the 5 uA step gave an overshoot of 0.09 (ss_cold) to 0.22 (ss_hot) and a common-mode shift of 13.8 to 17.4 mV.
+Without compensation the common-mode loop was unstable, and a 5 uA common-mode step rang. MiM capacitors from G to each output (CCP and CCN) are therefore sized for an overshoot of 15 to 30% after a common-mode step at the worst corner. In the run at commit ea1b2a4 the 5 uA step gave an overshoot of 0.09 (ss_cold) to 0.22 (ss_hot) and a common-mode shift of 13.8 to 17.4 mV.
 
-G is a ground for the differential signal, so these capacitors integrate the signal too. They count in C_eff, and they are much larger than C_int (6.08 by 6.08 um each, against two halves of 2.29 by 2.29 um). In the run at commit 76dc0fc C_int was only a fifth to a quarter of C_eff (23.8 of 109.6 fF at tt). The rest is the compensation capacitors, the devices at the outputs and the 10 fF that the runs place on each output in place of the track-and-hold.
+G is a ground for the differential signal, so these capacitors integrate the signal too. They count in C_eff, and they are much larger than C_int (6.08 by 6.08 um each, against two halves of 2.29 by 2.29 um). In the run at commit ea1b2a4 C_int was only a fifth to a quarter of C_eff (23.8 of 109.6 fF at tt). The rest is the compensation capacitors, the devices at the outputs and the 10 fF that the runs place on each output in place of the track-and-hold.
 
 This is a change from the plan's parts table (the plan, section The correlator), which lists no compensation capacitors. The CMFB part now holds two MiM capacitors as well as its transistors.
 
@@ -384,9 +384,9 @@ C_int is adjusted by the loop. When the worst corner's leaky peak gives a margin
 Reset switch
 ~~~~~~~~~~~~
 
-The reset switch is a transmission gate of an NMOS of 2/0.15 um and a PMOS of 13.5/0.15 um, each in 2 fingers, with half-size dummies on each output. The loop widened the PMOS by 1.3 times at each pass (8.0, then 10.4, then 13.5 um) until the residue at the worst corner (ss_cold) was under 0.8 of its 2.5 mV budget. R_on is taken from a DC run of the closed switch and its dummies with both ends at VCM and the n-well at 1.8 V.
+The reset switch is a transmission gate of an NMOS of 2/0.15 um and a PMOS of 13.5/0.15 um, each in 2 fingers, with half-size dummies on each output. The loop widened the PMOS by 1.3 times at each pass (8.0, then 10.4, then 13.5 um) until the residue at the worst corner (ss_cold) was under 0.8 of its 2.5 mV budget. R_on is taken from the netlist of the reset_switch primitive at these sizes, through the R_on run of nepcorr.analysis.switch: a DC sweep of the closed switch and its dummies with both ends at VCM and the n-well at 1.8 V, at the corner's process and temperature.
 
-The residue at 7.50 ns is modelled as the window's end value, leaked until the next clear and then discharged through R_on·C_eff, plus one fine step of trim current through R_on. In the run at commit 76dc0fc it was 0.596 mV at ss_cold, with R_on of 1354 ohm and R_on·C_eff of 0.162 ns. The other corners left under 0.03 mV.
+The residue at 7.50 ns is modelled as the window's end value, leaked until the next clear and then discharged through R_on·C_eff, plus one fine step of trim current through R_on. In the run at commit ea1b2a4 it was 0.627 mV at ss_cold, with R_on of 1366 ohm and R_on·C_eff of 0.164 ns. The other corners left under 0.03 mV.
 
 Trim DAC
 ~~~~~~~~
@@ -397,7 +397,7 @@ The trim DAC has 10 bits, split into a coarse DAC of 4 bits and a fine DAC of 6 
 - The fine DAC holds 63 unit fingers (1 to 32 for TRIM0 to TRIM5) at VDACF. Its master is 4 unit fingers, fed by one unit finger at VDACC through an NMOS mirror of 12:1 (MNFINE 5.04/2 um to MNDACF 0.42/2 um).
 - Each bit has one PMOS steering pair of 0.42/0.15 um into the loads' drains (YP and YN) and one inverter for its complement.
 
-A fine finger therefore nominally carries 1/48 of a coarse one, and the 63 fine fingers cover a coarse step with room. In the run at commit 76dc0fc the fine range was 1.24 (ss_cold) to 1.76 (ff_cold) times a coarse step. The DAC's device area was 276 um², under the plan's 300 um² (the plan, section Offset).
+A fine finger therefore nominally carries 1/48 of a coarse one, and the 63 fine fingers cover a coarse step with room. In the run at commit ea1b2a4 the fine range was 1.24 (ss_cold) to 1.76 (ff_cold) times a coarse step. The DAC's device area was 276 um², under the plan's 300 um² (the plan, section Offset).
 
 The loop sets the coarse current so that the DAC's range is 5 Pelgrom sigma of the difference current at the worst corner, unless the fine code step would then pass 0.92 of its 2.5 mV budget. In this run the range set the current. The narrowest range was ±17.4 uA at ss_cold, against a largest Pelgrom sigma of 3.45 uA at ff_cold.
 
@@ -426,7 +426,7 @@ The loop stops when no option moves, or after 7 passes. A final pass then runs t
    sizing pass 4: C_int side 2.29 um, switch PMOS 13.5 um, coarse unit 1689 nA
    final pass with 30 mismatch seeds at each corner
 
-Its json's ``history`` holds the other options and the leaky peak of each pass. The code now starts the loop from the options that this run converged to, so ``make sizing`` at commit 76dc0fc confirms them in one pass (``sizing pass 1: C_int side 2.29 um, switch PMOS 13.5 um, coarse unit target 1689 nA``) before its final pass. The design and every figure other than the supply line are the same in both runs.
+Its json's ``history`` holds the other options and the leaky peak of each pass. The code now starts the loop from the options that this run converged to, so ``make sizing`` at commit ea1b2a4 confirms them in one pass (``sizing pass 1: C_int side 2.29 um, switch PMOS 13.5 um, coarse unit target 1689 nA``) before its final pass. The design and every figure other than the supply line are the same in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +518,7 @@ Known limits of the models
 Open points
 -----------
 
-The quad current varies a great deal with mismatch. Over the 30 seeds of the run at commit 76dc0fc its sigma was 17.9 to 21.7 uA a side, on a mean of 120.4 to 128.0 uA. This spread is the common mode of the bleed and tail mirrors' own mismatch. The CMFB absorbs it at the outputs, but it moves K, and the peak follows the quad current. The leaky peak and its margin are computed without mismatch only, so how far the peak at ss_hot moves over the seeds is still open.
+The quad current varies a great deal with mismatch. Over the 30 seeds of the run at commit ea1b2a4 its sigma was 17.9 to 21.7 uA a side, on a mean of 120.4 to 128.0 uA. This spread is the common mode of the bleed and tail mirrors' own mismatch. The CMFB absorbs it at the outputs, but it moves K, and the peak follows the quad current. The leaky peak and its margin are computed without mismatch only, so how far the peak at ss_hot moves over the seeds is still open.
 
 The mean difference current over the 30 seeds was -0.66 to -1.46 uA, negative at every corner. The trim absorbs it, but the sizing does not say where it comes from.
 
@@ -527,7 +527,7 @@ The DAC's code-to-current map steps back at each coarse carry, by design. A code
 Corner tables
 -------------
 
-These are the five tables exactly as ``make sizing`` printed them at commit 76dc0fc, with the pulse line and the trim DAC line that came before them.
+These are the five tables exactly as ``make sizing`` printed them at commit ea1b2a4, with the pulse line and the trim DAC line that came before them.
 
 ::
 
@@ -585,7 +585,7 @@ tt
    | V_ideal                                  | 213.3 mV |
    | leaky peak, margin over 100 mV           | 212.4 mV, 2.12 |
    | held fraction at 6.25 ns                 | 0.983 |
-   | R_on, R_on C_eff                         | 658 ohm, 0.072 ns |
+   | R_on, R_on C_eff                         | 659 ohm, 0.072 ns |
    | residue at 7.50 ns                       | 0.019 mV |
    | DAC unit (LSB), fine step, coarse step   | 19.7, 28.7, 1233 nA |
    | DAC fine range over a coarse step        | 1.47 |
@@ -653,8 +653,8 @@ ss_cold
    | V_ideal                                  | 235.7 mV |
    | leaky peak, margin over 100 mV           | 235.0 mV, 2.35 |
    | held fraction at 6.25 ns                 | 0.987 |
-   | R_on, R_on C_eff                         | 1354 ohm, 0.162 ns |
-   | residue at 7.50 ns                       | 0.596 mV |
+   | R_on, R_on C_eff                         | 1366 ohm, 0.164 ns |
+   | residue at 7.50 ns                       | 0.627 mV |
    | DAC unit (LSB), fine step, coarse step   | 17.0, 20.8, 1074 nA |
    | DAC fine range over a coarse step        | 1.24 |
    | DAC range                                | -17.4 to 17.4 uA |
@@ -721,7 +721,7 @@ ss_hot
    | V_ideal                                  | 159.2 mV |
    | leaky peak, margin over 100 mV           | 158.5 mV, 1.59 |
    | held fraction at 6.25 ns                 | 0.982 |
-   | R_on, R_on C_eff                         | 676 ohm, 0.082 ns |
+   | R_on, R_on C_eff                         | 678 ohm, 0.083 ns |
    | residue at 7.50 ns                       | 0.017 mV |
    | DAC unit (LSB), fine step, coarse step   | 18.7, 23.4, 1178 nA |
    | DAC fine range over a coarse step        | 1.27 |
@@ -877,7 +877,7 @@ ff_hot
 Against the study core
 ----------------------
 
-The plan's operating point was measured on a study core with an ideal tail, bleeds, CMFB and DAC and ideal cascode biases (the plan, section Operating point). The table below holds every quantity for which the run of ``make sizing`` at commit 76dc0fc differs from the study by more than 15%, as ranges over the corners. The differences are worked from the run's json.
+The plan's operating point was measured on a study core with an ideal tail, bleeds, CMFB and DAC and ideal cascode biases (the plan, section Operating point). The table below holds every quantity for which the run of ``make sizing`` at commit ea1b2a4 differs from the study by more than 15%, as ranges over the corners. The differences are worked from the run's json.
 
 .. list-table::
    :header-rows: 1
@@ -885,7 +885,7 @@ The plan's operating point was measured on a study core with an ideal tail, blee
 
    * - quantity
      - study core
-     - sized (76dc0fc)
+     - sized (ea1b2a4)
      - difference
      - reason
    * - K for the pulse
@@ -979,7 +979,7 @@ I_T, the bleed and quad currents, the held fraction at the end of the window (0.
 Budgets
 -------
 
-Every budget closes at every corner in the run of ``make sizing`` at commit 76dc0fc. No table holds a ``DOES NOT CLOSE`` line, and each ends with ``all close at this corner``. The table gives each budget's worst figure in that run.
+Every budget closes at every corner in the run of ``make sizing`` at commit ea1b2a4. No table holds a ``DOES NOT CLOSE`` line, and each ends with ``all close at this corner``. The table gives each budget's worst figure in that run.
 
 .. list-table::
    :header-rows: 1
@@ -1019,7 +1019,7 @@ Every budget closes at every corner in the run of ``make sizing`` at commit 76dc
      - ff_hot
    * - residue at 7.50 ns
      - at most 2.5 mV
-     - 0.596 mV
+     - 0.627 mV
      - ss_cold
    * - supply
      - at most 3 mA
