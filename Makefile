@@ -10,9 +10,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 # Cells whose LVS sign-off can't judge, because they hold no device
 RING_CELLS := ptap_ring nwell_ring
 
-.PHONY: all layouts tables sizing test check-empty-lvs check-rings signoff lock clean
+.PHONY: all layouts tables sizing schematic netlists benches mc test check-empty-lvs check-rings signoff lock dac-sweep clean
 
-all: layouts sizing
+all: layouts sizing netlists benches
 
 # Install the package and its test tools into a local venv
 $(PYTHON): pyproject.toml
@@ -34,8 +34,28 @@ tables: $(PYTHON)
 sizing: $(PYTHON)
 	$(PYTHON) -m nepcorr.sizing --out $(BUILD)/sizing.json
 
+# Draw the correlator's schematic and symbol into xschem/ from build/sizing.json (commit them)
+schematic: $(PYTHON)
+	$(PYTHON) -m nepcorr.schematic --sizing $(BUILD)/sizing.json --out xschem
+
+# Netlist the committed schematic with xschem and check it against the sizing. A schematic that
+# the sizing has moved away from fails here, and make schematic redraws it. xschem runs with an empty
+# HOME of its own, because it writes ~/.xschem and reads a user's library path from there.
+netlists: $(PYTHON)
+	$(PYTHON) -m nepcorr.schematic --sizing $(BUILD)/sizing.json --compare xschem
+	rm -f $(BUILD)/spice/correlator.spice
+	mkdir -p $(BUILD)/spice $(BUILD)/xschem/home
+	HOME=$(abspath $(BUILD)/xschem/home) xschem --rcfile $$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
+		-q -x -n -s --tcl 'set top_is_subckt 1' --netlist_path $(BUILD)/spice \
+		--netlist_filename correlator.spice xschem/correlator.sch
+	$(PYTHON) -m nepcorr.schematic --sizing $(BUILD)/sizing.json --check $(BUILD)/spice/correlator.spice
+
+# Write the benches' include of sized figures
+benches: $(PYTHON)
+	$(PYTHON) -m nepcorr.benches --sizing $(BUILD)/sizing.json --out $(BUILD)/bench
+
 # Run the unit tests, sign-off, the own checks and the figure comparisons
-test: layouts sizing
+test: layouts sizing netlists benches
 	$(PYTHON) -m pytest
 	signoff run -v $(CONFIG)
 	$(EMPTY_LVS)
@@ -59,9 +79,17 @@ check-rings: layouts
 signoff: layouts
 	signoff run -v $(CONFIG)
 
+# Run the LO-only row with 300 mismatch samples at tt through signoff sim
+mc: netlists benches
+	$(PYTHON) -m nepcorr.mc
+
 # Copy the locked specification into the project
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# Sweep the trim DAC's codes around the middle with 30 mismatch seeds at tt and ss_cold
+dac-sweep: $(PYTHON)
+	$(PYTHON) -m nepcorr.dac_sweep --out $(BUILD)/dac_sweep
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,125 @@
+"""LO-only row with 300 mismatch samples"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CONFIG = "signoff/nepcorr.toml"
+RUNS = Path("build/signoff/nepcorr.sim.lo_only/spec")
+SAMPLES = 300
+CORNER = "tt"
+LIMIT_MV = 10.0
+
+END = re.compile(r"^end_mv = (\S+)\s*$", re.MULTILINE)
+
+
+class MonteCarloError(RuntimeError):
+    """A sample run or a table that can't be read."""
+
+
+def end_value(log: str, where: str) -> float:
+    values = END.findall(log)
+    if len(values) != 1:
+        raise MonteCarloError(f"{where} prints end_mv {len(values)} times")
+    try:
+        value = float(values[0])
+    except ValueError as error:
+        raise MonteCarloError(f"{where} prints end_mv = {values[0]!r}") from error
+    if not math.isfinite(value):
+        raise MonteCarloError(f"{where} prints end_mv = {values[0]}")
+    return value
+
+
+def read_samples(folder: Path, corner: str = CORNER, samples: int = SAMPLES) -> np.ndarray:
+    """The end value of every sample run, in sample order; a missing or extra run fails."""
+    runs = sorted(folder.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    numbers = [int(path.name.rsplit("_", 1)[1]) for path in runs]
+    if numbers != list(range(1, samples + 1)):
+        raise MonteCarloError(f"{folder} holds {len(runs)} sample runs of {corner}, where {samples} are needed")
+    values = []
+    for path in runs:
+        try:
+            log = (path / "run.log").read_text()
+        except OSError as error:
+            raise MonteCarloError(f"can't read {path / 'run.log'}: {error.strerror}") from error
+        values.append(end_value(log, str(path / "run.log")))
+    return np.array(values)
+
+
+def statistics(values: np.ndarray) -> dict[str, float]:
+    """Mean, 3 sigma (sample standard deviation) and the worse of |mean - 3 sigma| and |mean + 3 sigma|."""
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise MonteCarloError("the statistics need at least two finite values")
+    mean = float(np.mean(values))
+    three_sigma = 3 * float(np.std(values, ddof=1))
+    return {"mean": mean, "three_sigma": three_sigma, "worst": max(abs(mean - three_sigma), abs(mean + three_sigma)),
+            "least": float(values.min()), "greatest": float(values.max())}
+
+
+def signoff_bounds(path: Path, corner: str = CORNER) -> tuple[float, float]:
+    """The mean - 3 sigma and mean + 3 sigma that signoff wrote for the row."""
+    try:
+        rows = [row for row in csv.DictReader(path.open()) if row.get("row") == "lo_only_3sigma"
+                and row.get("where", "").startswith(f"{corner}, ")]
+    except OSError as error:
+        raise MonteCarloError(f"can't read {path}: {error.strerror}") from error
+    if len(rows) != 2:
+        raise MonteCarloError(f"{path} holds {len(rows)} values of lo_only_3sigma at {corner}, where 2 are needed")
+    try:
+        low, high = sorted(float(row["value"]) for row in rows)
+    except ValueError as error:
+        raise MonteCarloError(f"{path} holds a value of lo_only_3sigma that is not a number") from error
+    return low, high
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m nepcorr.mc", description=__doc__)
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--no-run", action="store_true", help="read the runs of an earlier signoff sim")
+    args = parser.parse_args(argv)
+
+    # Run the row through signoff
+    if not args.no_run:
+        command = ["signoff", "sim", CONFIG, "lo_only", "--schematic", "--corner", CORNER,
+                   "--samples", str(args.samples)]
+        print("running", " ".join(command), flush=True)
+        result = subprocess.run(command, capture_output=True, text=True)
+        print(result.stdout[-2000:], end="")
+        if result.returncode != 0:
+            print(result.stderr[-2000:], end="")
+            print(f"FAIL mc: signoff sim exited with {result.returncode}")
+            return 1
+
+    # Read every sample and compare with signoff's own figure
+    try:
+        values = read_samples(RUNS / "lo_only", CORNER, args.samples)
+        figures = statistics(values)
+        low, high = signoff_bounds(RUNS / "values.csv")
+    except MonteCarloError as error:
+        print(f"FAIL mc: {error}")
+        return 1
+    print(f"\n| {args.samples} samples at {CORNER} | mV |\n| --- | --- |")
+    for label, key in (("mean", "mean"), ("3 sigma", "three_sigma"), ("|mean +- 3 sigma|", "worst"),
+                       ("least sample", "least"), ("greatest sample", "greatest")):
+        print(f"| {label} | {figures[key]:.3f} |")
+    print(f"| signoff's mean - 3 sigma, mean + 3 sigma | {low:.3f}, {high:.3f} |")
+    agree = math.isclose(low, figures["mean"] - figures["three_sigma"], abs_tol=0.01) and \
+        math.isclose(high, figures["mean"] + figures["three_sigma"], abs_tol=0.01)
+    if not agree:
+        print("FAIL mc: the statistics of the sample runs disagree with signoff's")
+        return 1
+    verdict = "meets" if figures["worst"] <= LIMIT_MV else "misses"
+    print(f"\nThe row {verdict} its limit of {LIMIT_MV:g} mV at {CORNER} with {args.samples} samples.")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
