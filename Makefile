@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 # Cells whose LVS sign-off can't judge, because they hold no device
 RING_CELLS := ptap_ring nwell_ring
 
-.PHONY: all layouts tables sizing schematic netlists benches mc test check-empty-lvs check-rings signoff lock dac-sweep clean
+.PHONY: all layouts tables sizing schematic netlists benches mc test check-empty-lvs check-rings signoff lock dac-sweep trim-drift trim-checks three-period clean
 
 all: layouts sizing netlists benches
 
@@ -90,6 +90,16 @@ lock:
 # Sweep the trim DAC's codes around the middle with 30 mismatch seeds at tt and ss_cold
 dac-sweep: $(PYTHON)
 	$(PYTHON) -m nepcorr.dac_sweep --out $(BUILD)/dac_sweep
+
+# Trim drift over temperature with 30 mismatch seeds, hand checks at tt, and three periods in one run
+trim-drift: $(PYTHON)
+	$(PYTHON) -m nepcorr.trim_study drift --out $(BUILD)/trim_study
+
+trim-checks: $(PYTHON)
+	$(PYTHON) -m nepcorr.trim_study checks --out $(BUILD)/trim_study
+
+three-period: $(PYTHON)
+	$(PYTHON) -m nepcorr.trim_study three-period --out $(BUILD)/trim_study
 
 clean:
 	rm -rf $(BUILD)

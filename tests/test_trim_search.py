@@ -80,3 +80,12 @@ def test_unreadable_log_voids_the_run(log, reason):
     print(f"reading a log with a {reason} figure")
     with pytest.raises(trim.TrimError):
         trim.read_figures(log)
+
+
+@pytest.mark.parametrize("code, past", [(30, True), (40, False), (993, True), (983, False)])
+def test_correction_current_at_the_row_limit(code, past, tmp_path):
+    case = {"offset_mv": -SIZED_MV * (code - 512), "rail_mv": 900}
+    figures = trim.run(plant_deck(case), tmp_path)
+    print(f"code {figures['trim_code']:g} gives {figures['trim_ua']:.3f} uA against the row's 19 uA")
+    assert figures["trim_code"] == code
+    assert (abs(figures["trim_ua"]) > 19) == past

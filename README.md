@@ -2,7 +2,7 @@
 
 nepcorr is a Python library that writes Magic Tcl for compact, matched analog primitives on SKY130 1.8 V devices, and the blocks built from them. Every device comes from the kit's own Magic generators (`sky130::sky130_fd_pr__nfet_01v8_draw`, `sky130::sky130_fd_pr__pfet_01v8_draw` and `sky130::sky130_fd_pr__cap_mim_m3_1_draw`), which the Tcl of a primitive calls finger by finger or unit by unit. The primitive then joins them on li and metal, draws its guard ring, and labels its ports on metal. Its SPICE netlist is written from its parameters, never from its layout, so LVS compares two independent views.
 
-The first block built from the library is an integrating correlator for an impulse-radio receiver. It is not drawn yet, and `signoff/pending` lists what is still open.
+The first block built from the library is an integrating correlator for an impulse-radio receiver. Its schematic is drawn, and sign-off holds it to the rows of the specification until the layout is drawn. `signoff/pending` lists what is still open.
 
 ## Getting started
 
@@ -108,6 +108,38 @@ The correlator is sized by code. `make sizing` runs `python -m nepcorr.sizing`, 
 
 `make tables` sweeps both 1.8 V devices at six lengths over VGS, VDS and VSB at the five corners. The tables are committed, and a test re-runs one point of the sweep to catch a stale table.
 
+## Correlator schematic and benches
+
+The correlator's schematic is drawn from the sizing. `make schematic` writes `xschem/correlator.sch` and its symbol `xschem/correlator.sym` from `build/sizing.json` with the kit's `sky130_fd_pr` symbols, one labelled instance for each device of the sizing, and you commit both files. `make netlists` fails when the committed schematic differs from what the sizing gives, netlists it with xschem in batch into `build/spice/correlator.spice`, and compares every instance's W, L, finger count and nets with the sizing. The netlist holds kit devices only, with no `m=`.
+
+| port | direction | description |
+| --- | --- | --- |
+| VDD, VSS | supply | 1.8 V and ground |
+| RFP, RFN | input | received pulse, differential, at the RF common mode (1.2 V) |
+| LOP, LON | input | template, differential, at the LO common mode (1.4 V) |
+| OUTP, OUTN | output | integrated differential voltage |
+| RST, RSTB | input | clear phase and its complement |
+| TRIM[9:0] | input | trim code, TRIM[9] the most significant; a bit at VDD steers its current to the OUTP side |
+| IBIAS | input | 50 uA reference current into the cell |
+| VCM | input | output common-mode reference (1.2 V) |
+
+The benches are ngspice decks in `benches/`, which sign-off runs on the netlist at every corner. `make benches` writes `build/bench/sizing.spice`, which gives the decks the pulse and, for the corner being run, the sized code step and DAC unit current. It picks the corner from the kit's gate oxide and the temperature.
+
+| bench | what it does | figures |
+| --- | --- | --- |
+| `op` | DC point with RST asserted at code 512, then RST released and a differential kick of about 20 mV on the outputs at codes 0, 512 and 1023, with an inductor carrying the DC difference current so the outputs stay balanced | `tail_v`, `quad_source_v`, `headroom_mv` (least VDS - VDSAT of the saturated devices), `bias_margin_mv`, `tau_o_ns` (least of the three codes, from the decay at 10, 50 and 90 ns) |
+| `lo_only` | one 6.5 ns period from a DC point with RST asserted, LO pulse of 144 mV p-p centred at 3.75 ns, RF at its common mode, 10 fF on each output; the trim search in one ngspice run | `end_mv`, `trim_code`, `trim_ua`, `untrimmed_mv`, `lo_part_mv`, `windows` |
+
+The trim search runs in the `lo_only` deck's control block, in the way a receiver would run it with the RF muted. The first window is at code 512. Each next code is the present one less the end value over the sized code step, rounded, and clipped to 0 to 1023. Where the last two codes are at least 20 apart and their secant lies within 0.7 to 1.4 of the sized step, the secant is used instead. The search stops when the end value is within 0.6 of a code step, or when two windows read past that band with the same sign at the same end of the range, and it runs at most four windows. `doc/trim.rst` tells how the receiver runs the trim on silicon.
+
+| target | what it runs |
+| --- | --- |
+| `make mc` | the LO-only row with 300 mismatch samples at tt through `signoff sim`, printing mean, 3 sigma and the worse of mean - 3 sigma and mean + 3 sigma |
+| `make dac-sweep` | the DAC alone at DC with 30 seeds at tt and ss_cold, every code within 300 of the middle |
+| `make trim-checks` | the two hand comparisons of the trim at tt, and the `op` bench against the sizing |
+| `make trim-drift` | 30 seeds trimmed at the corner's temperature, then run 5 C below and above with the same codes |
+| `make three-period` | three periods at tt with one seed at its trimmed code |
+
 ## Checks
 
 | check | command | what it shows |
@@ -125,6 +157,7 @@ Sign-off plants one fault of its own in a copy of the project.
 | fault | patch | must fail |
 | --- | --- | --- |
 | `ring_segment` | `tests/faults/ring_segment.patch` leaves the left segment out of every tap ring | `make check-rings`, with "ring is open" |
+| `quad_device_width` | `tests/faults/quad_device_width.patch` writes the quad device MQ1 at half its width into `build/sizing.json`, so the schematic drawn from it holds the narrow device | the LO-only row (`spec:lo_only_3sigma`) |
 
 `make lock` copies the locked specification into `signoff/`. Never edit `signoff/nepcorr.limits.toml`, because sign-off compares it with the lock.
 
@@ -133,7 +166,9 @@ Sign-off plants one fault of its own in a copy of the project.
 | folder | contents |
 | --- | --- |
 | `nepcorr/` | the package: `tcl.py` and `magic.py` run Magic, `primitives/` holds the cells, `checks/` the own checks, `analysis/` the hand calculations, and the sizing modules |
+| `xschem/` | the correlator's schematic and symbol, drawn by `make schematic` |
+| `benches/` | the ngspice decks that sign-off runs |
 | `signoff/` | `nepcorr.toml`, the locked `nepcorr.limits.toml`, and `pending` |
-| `doc/` | the design review table and the sizing report |
+| `doc/` | the design review table, the sizing report and the trim guide |
 | `tests/` | pytest tests, `cases/` for the project's own inputs, `fixtures/` for files from elsewhere, `faults/` for planted faults |
 | `build/` | everything `make` writes; never committed |
