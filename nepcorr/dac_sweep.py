@@ -9,7 +9,6 @@ import math
 import multiprocessing
 import numbers
 import re
-import shutil
 import sys
 import time
 from dataclasses import asdict, dataclass
@@ -317,11 +316,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", default=str(OUTPUT))
     parser.add_argument("--jobs", type=int, default=WORKERS)
     args = parser.parse_args(argv)
-    if not 1 <= args.jobs <= WORKERS:
-        print(f"FAIL: --jobs must be 1 to {WORKERS}", file=sys.stderr)
-        return 1
-    if shutil.which("ngspice") is None:
-        print("FAIL: ngspice is not on PATH", file=sys.stderr)
+    problem = gmid.runner_problem(args.jobs, WORKERS)
+    if problem:
+        print(f"FAIL: {problem}", file=sys.stderr)
         return 1
     out = Path(args.out)
     print(f"codes {CODES[0]} to {CODES[-1]}, seeds {ranges(list(SEEDS))} at {', '.join(CORNERS)}, "

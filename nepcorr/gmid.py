@@ -147,6 +147,15 @@ def corner_header(corner_name: str) -> str:
     return f"{text}\n.temp {corner.temp:g}\n"
 
 
+def runner_problem(jobs: int, most: int) -> str | None:
+    """Why a study can't start with this many workers, or None."""
+    if not 1 <= jobs <= most:
+        return f"--jobs must be 1 to {most}"
+    if shutil.which("ngspice") is None:
+        return "ngspice is not on PATH"
+    return None
+
+
 def run_ngspice(deck_text: str, folder: str | Path, timeout_s: float) -> str:
     """Run a deck with ngspice -b on one thread in its own folder and return the log."""
     folder = Path(folder)

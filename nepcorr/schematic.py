@@ -64,15 +64,22 @@ class SchematicError(RuntimeError):
 
 # Sizing
 
+def load_json(path: str | Path, error_type: type[Exception] | None = None) -> object:
+    """The contents of a JSON file of the build, or error_type naming the file."""
+    error_type = error_type or SchematicError
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except OSError as error:
+        raise error_type(f"can't read {path}: {error.strerror}; run make sizing") from error
+    except json.JSONDecodeError as error:
+        raise error_type(f"{path} is not JSON: {error}") from error
+
+
 def read_sizing(path: str | Path) -> dict:
     """The devices and capacitors of a sizing.json, with every field that the schematic needs."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise SchematicError(f"can't read {path}: {error.strerror}; run make sizing") from error
-    except json.JSONDecodeError as error:
-        raise SchematicError(f"{path} is not JSON: {error}") from error
+    data = load_json(path)
 
     required = {"devices": ("name", "part", "model", "w", "l", "fingers", "drain", "gate", "source", "body"),
                 "capacitors": ("name", "part", "top", "bottom", "w", "l")}

@@ -9,7 +9,6 @@ import math
 import multiprocessing
 import numbers
 import re
-import shutil
 import sys
 import time
 from dataclasses import asdict, dataclass
@@ -18,7 +17,7 @@ from typing import Mapping, Sequence
 
 import numpy as np
 
-from nepcorr import cell, cellsim, gmid, trim
+from nepcorr import cell, cellsim, gmid, schematic, trim
 
 ROOT = trim.ROOT
 OUTPUT = ROOT / "build" / "trim_study"
@@ -132,12 +131,7 @@ def sizing_figures(sizing: Mapping, corner: str, names: Sequence[str]) -> dict[s
 
 
 def read_sizing(path: Path = SIZING) -> dict:
-    try:
-        return json.loads(path.read_text())
-    except OSError as error:
-        raise StudyError(f"can't read {path}: {error.strerror}; run make sizing") from error
-    except json.JSONDecodeError as error:
-        raise StudyError(f"{path} is not JSON: {error}") from error
+    return schematic.load_json(path, StudyError)
 
 
 # Decks
@@ -497,11 +491,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", default=str(OUTPUT))
     parser.add_argument("--jobs", type=int, default=WORKERS)
     args = parser.parse_args(argv)
-    if not 1 <= args.jobs <= MOST_WORKERS:
-        print(f"FAIL: --jobs must be 1 to {MOST_WORKERS}", file=sys.stderr)
-        return 1
-    if shutil.which("ngspice") is None:
-        print("FAIL: ngspice is not on PATH", file=sys.stderr)
+    problem = gmid.runner_problem(args.jobs, MOST_WORKERS)
+    if problem:
+        print(f"FAIL: {problem}", file=sys.stderr)
         return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
