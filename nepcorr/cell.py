@@ -128,6 +128,7 @@ class Design:
     dac_coarse_slave_l: float = 0.5
     fine_diode_w: float = 2.5
     fine_diode_l: float = 0.5
+    fine_diode_units: int = 1
     dac_fine_slave_w: float = 0.42
     dac_fine_slave_l: float = 1.0
     steer_w: float = 0.42
@@ -241,7 +242,14 @@ def devices(design: Design) -> list[Device]:
     out.append(_nmos("MNDACC", "trim DAC", "VDACC", "IBIAS", "VSS", d.dac_coarse_slave_w, d.dac_coarse_slave_l))
     # The fine master takes one coarse unit divided in an NMOS mirror
     out.append(_pmos("MDACFR", "trim DAC", "NFINE", "VDACC", "VDD", d.dac_w, d.dac_l))
-    out.append(_nmos("MNFINE", "trim DAC", "NFINE", "NFINE", "VSS", d.fine_diode_w, d.fine_diode_l))
+    # Repeat the diode as separate devices as wide as the slave. The kit's ss and ff corners follow a device's
+    # total width, so one wide multi-finger diode divides by 9.3 at ff -40 C and by 13.9 at ss -40 C.
+    if d.fine_diode_units == 1:
+        out.append(_nmos("MNFINE", "trim DAC", "NFINE", "NFINE", "VSS", d.fine_diode_w, d.fine_diode_l))
+    else:
+        for unit in range(d.fine_diode_units):
+            out.append(_nmos(f"MNFINE{unit}", "trim DAC", "NFINE", "NFINE", "VSS",
+                             d.fine_diode_w / d.fine_diode_units, d.fine_diode_l))
     out.append(_nmos("MNDACF", "trim DAC", "VDACF", "NFINE", "VSS", d.dac_fine_slave_w, d.dac_fine_slave_l))
     out.append(_pmos("MDACCM", "trim DAC", "VDACC", "VDACC", "VDD", d.dac_w * d.dac_coarse_master, d.dac_l,
                      d.dac_coarse_master))

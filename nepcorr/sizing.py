@@ -100,7 +100,7 @@ def split(width: float, finger: float = 5.0) -> int:
 
 # Sizes from the tables at tt
 
-def choose(fine_ratio: float = 1 / 12, coarse_current: float = 1.689e-6, switch_pw: float = 13.5,
+def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.689e-6, switch_pw: float = 13.5,
            cint_side: float = 2.29, tail_fingers: int = 61, bleed_slave_scale: float = 1.037,
            comp_side: float = 6.08, quad_gm_id: float = 15.0, pcas_gm_id: float = 12.0) -> cell.Design:
     """Every size of the cell from the plan's currents and the tt tables."""
@@ -176,7 +176,9 @@ def choose(fine_ratio: float = 1 / 12, coarse_current: float = 1.689e-6, switch_
     coarse_vsg = pfet.vgs_for_id(dac_l, coarse_current / dac_w, 0.25)
     coarse_slave_w = grid(width_for(nfet, 4 * coarse_current, 0.5, finger_vgs, cellsim.VDD - coarse_vsg), 0.01)
     coarse_slave_w = max(coarse_slave_w, 0.42)
-    fine_diode_w = grid(0.42 / fine_ratio, 0.02)
+    # Divide the fine current by repeating the slave's own device in the diode
+    fine_diode_units = round(1 / fine_ratio)
+    fine_diode_w = 0.42 * fine_diode_units
 
     design = replace(
         design, finger_w=finger_w, finger_l=0.5, tail_fingers=tail_fingers, rf_w=rf_w, rf_l=0.15,
@@ -188,7 +190,7 @@ def choose(fine_ratio: float = 1 / 12, coarse_current: float = 1.689e-6, switch_
         cmfb_p_l=0.5, comp_w=comp_side, comp_l=comp_side, cmfb_master_w=master_w, cmfb_master_fingers=split(master_w, 8.0), cint_w=cint_side,
         cint_l=cint_side, switch_pw=switch_pw, switch_nw=2.0, switch_l=0.15, switch_fingers=2, dac_w=dac_w,
         dac_l=dac_l, bleed_slave_scale=bleed_slave_scale, dac_coarse_slave_w=coarse_slave_w, dac_coarse_slave_l=0.5, fine_diode_w=fine_diode_w,
-        fine_diode_l=2.0, dac_fine_slave_w=0.42, dac_fine_slave_l=2.0, notes=notes)
+        fine_diode_units=fine_diode_units, fine_diode_l=2.0, dac_fine_slave_w=0.42, dac_fine_slave_l=2.0, notes=notes)
     return design
 
 
@@ -596,7 +598,7 @@ def worst(figures_by_corner: dict[str, dict], key, lowest: bool = True) -> tuple
 
 # Starting point of the loop: the options that the last converged run ended with, so a run that changes nothing
 # confirms them in one pass
-START = {"fine_ratio": 1 / 12, "coarse_current": 1.689e-6, "switch_pw": 13.5, "cint_side": 2.29,
+START = {"fine_ratio": 1 / 14, "coarse_current": 1.689e-6, "switch_pw": 13.5, "cint_side": 2.29,
          "tail_fingers": 61, "bleed_slave_scale": 1.037, "comp_side": 6.08}
 
 
