@@ -3,7 +3,7 @@ Design review
 
 These tables carry every finding of the design review of the correlator architecture, the cases of the second review of the plan, and the findings of the later reviews and simulations into the project. A row names the case that fails, how serious it is, the fix that the design takes, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching ``unbuilt`` or ``nepcorr:spec`` row stays in ``signoff/pending`` until it is.
 
-The sizing code is built. A row that it covers names the line of its output, with the worst figure and its corner, from the run of ``make sizing`` at commit ea1b2a4 (see Sizing of the correlator). The correlator's schematic and its ``op`` and ``lo_only`` benches are built. A row that they cover names the figure of ``signoff run signoff/nepcorr.toml`` on the schematic at commit 0f52914, or of the study target that ran it on that schematic (see Trimming the correlator's offset). The pulse bench and the layout are not built yet. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
+The sizing code is built. A row that it covers names the line of its output, with the worst figure and its corner, from the run of ``make sizing`` at commit ea1b2a4 (see Sizing of the correlator), except where it names commit 420eb41, which changed the trim DAC's fine divider. The correlator's schematic and its ``op`` and ``lo_only`` benches are built. A row that they cover names the figure of ``signoff sim`` on the schematic at commit 420eb41, or of the study target that ran on that schematic (see Trimming the correlator's offset). The pulse bench and the layout are not built yet. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
 
 The auto-zero loop and then the output commutator were dropped for a foreground trim. The findings that concern only them are marked superseded and kept for the record.
 
@@ -218,7 +218,7 @@ Simulations of the commutator
      - No commutator arrangement held the LO-only row and the peak together.
      - serious
      - Superseded. The offset is trimmed in the foreground by a current DAC.
-     - Covered for the offset by the trim. The ``lo_only`` bench on the schematic at commit 0f52914 left abs(mean +- 3 sigma) of 4.7 mV (tt), 4.3 mV (ss_cold), 2.4 mV (ss_hot), 6.4 mV (ff_hot) and 17.9 mV (ff_cold, over the 10 mV row, pending). The peak half is the pulse bench's (``unbuilt:bench:pulse``).
+     - Covered for the offset by the trim. The ``lo_only`` bench on the schematic at commit 420eb41 left abs(mean +- 3 sigma) of 4.1 mV (tt), 8.1 mV (ss_cold), 3.4 mV (ss_hot), 4.8 mV (ff_cold) and 4.1 mV (ff_hot), each under the 10 mV row. The peak half is the pulse bench's (``unbuilt:bench:pulse``).
 
 Review of the offset study and the sizing
 -----------------------------------------
@@ -236,7 +236,7 @@ Review of the offset study and the sizing
      - The study ran three corners, and the sizing needs five.
      - serious
      - The sizing runs the five corners, with each corner's passives.
-     - Covered. ``make sizing`` at commit ea1b2a4 printed a table for tt, ss_cold, ss_hot, ff_cold and ff_hot, with C_int at each corner's MiM (19.6 fF at ff to 28.7 fF at ss). The LO-only row ran at the five corners on the schematic at commit 0f52914, with 30 samples each, worst at ff_cold (17.9 mV, pending).
+     - Covered. ``make sizing`` at commit ea1b2a4 printed a table for tt, ss_cold, ss_hot, ff_cold and ff_hot, with C_int at each corner's MiM (19.6 fF at ff to 28.7 fF at ss). The LO-only row ran at the five corners on the schematic at commit 420eb41, with 30 samples each, worst at ss_cold (8.1 mV). ff_cold, which the study did not run, was the corner that first missed (17.9 mV at commit 0f52914), and it led to the DAC change of T5.
    * - R2
      - The residue was read where the operating point had already cleared the outputs, so it read about zero for any switch.
      - serious
@@ -246,12 +246,12 @@ Review of the offset study and the sizing
      - The commutator residual check compared a figure that other terms exceed.
      - serious
      - Superseded with the commutator. The trim's two hand comparisons take its place.
-     - Covered. ``make trim-checks`` on the schematic at commit 0f52914: a 1 uA source between the quad drains moved the untrimmed end value by -44.60 mV against -44.65 mV by hand, and one fine code step was 1.292 mV against 1.282 mV.
+     - Covered. ``make trim-checks`` on the schematic at commit 420eb41: a 1 uA source between the quad drains moved the untrimmed end value by -44.61 mV against -44.65 mV by hand, and one fine code step was 1.107 mV against 1.099 mV.
    * - R4
      - An ideal CMFB would have decided the common-mode term that the study measured.
      - serious
      - Superseded with the commutator. The sized CMFB is drawn in transistors.
-     - Covered for the trim. ``make three-period`` at commit 0f52914 ran three periods at tt with seed 1 at its trimmed code 621, and the end values were +0.005, +0.008 and +0.007 mV. The ss -40 C run of the finding went with the commutator and was not made.
+     - Covered for the trim. ``make three-period`` at commit 420eb41 ran three periods at tt with seed 1 at its trimmed code 629, and the end values were +0.123, +0.128 and +0.127 mV. The ss -40 C run of the finding went with the commutator and was not made.
    * - R5
      - The sizing's offset sum left out the terms that B1 measured.
      - serious
@@ -279,12 +279,12 @@ Simulation of the foreground trim
      - The trim holds only near the temperature at which it was made (1.0 to 1.3 mV/C).
      - serious
      - The LO-only bench trims at each corner's own temperature, and the datasheet states when to trim again.
-     - Covered. ``make trim-drift`` on the schematic at commit 0f52914, 30 seeds trimmed at the corner's temperature and run 5 C below and above: the drift was 0.017, 0.011 and 0.021 mV/C on the mean and 0.43, 0.66 and 0.65 mV/C at 3 sigma (tt, ss_cold, ff_cold). abs(mean +- 3 sigma) rose from 4.7 to 5.3 mV at tt and from 4.3 to 5.7 mV at ss_cold. The trim guide tells the receiver to trim again after 5 C.
+     - Covered. ``make trim-drift`` on the schematic at commit 420eb41, 30 seeds trimmed at the corner's temperature and run 5 C below and above: the drift was 0.015, 0.013 and 0.012 mV/C on the mean and 0.45, 0.66 and 0.68 mV/C at 3 sigma (tt, ss_cold, ff_cold). abs(mean +- 3 sigma) rose to 5.6 mV at tt, 9.2 mV at ss_cold and 7.2 mV at ff_cold. The trim guide tells the receiver to trim again after 5 C.
    * - T3
      - The trim hides a quad device narrowed by 25%.
      - serious
      - The LO-only bench prints ``trim_ua``, and the own row ``trim_current`` holds it at 19 uA or less in every sample.
-     - The ``trim_current`` row on the schematic at commit 0f52914 is met at every corner, at most 7.18 uA (ff_cold). The ``quad_device_width`` fault (MQ1 at half width, one halving) ran every sample to code 1023, with the LO-only row at -1157 mV (ss_cold) and ``trim_current`` at 22.7 uA (ff_hot), but sign-off can't count the catch while the row fails without the fault at ff_cold, so ``nepcorr:faults:quad_device_width`` stays pending. ``tests/test_trim_search.py`` runs the bench's search on plants that end at codes 30 and 993, which print 19.26 uA, just past the row, and at codes 40 and 983, which print 18.86 uA.
+     - Covered. The ``trim_current`` row on the schematic at commit 420eb41 is met at every corner, at most 7.08 uA (ss_cold). The ``quad_device_width`` fault (MQ1 at half width, one halving) ran every sample to code 1023 at commit 0f52914, with the LO-only row at -1157 mV (ss_cold) and ``trim_current`` at 22.7 uA (ff_hot), and sign-off runs it on every CI run. ``tests/test_trim_search.py`` runs the bench's search on plants that end at codes 30 and 993, which print 19.26 uA, just past the row, and at codes 40 and 983, which print 18.86 uA.
    * - T4
      - A search with a stored gain fails beyond 12% of gain error.
      - serious
@@ -294,7 +294,7 @@ Simulation of the foreground trim
      - A DAC of separate unit fingers is too large and too slow to simulate.
      - serious
      - A coarse DAC of 4 bits and a fine DAC of 6 bits, both of identical 3/1 um unit fingers, the fine one fed a divided current.
-     - Covered by the sizing for area and structure. ``make sizing`` at commit ea1b2a4: the ``trim DAC`` line gives 276 um² of device area (under 300 um²). ``DAC fine range over a coarse step`` is least at ss_cold (1.24), and ``DAC range`` is narrowest there (±17.4 uA). ``make dac-sweep`` at commit 0f52914 swept codes 212 to 812 with 30 seeds at tt and ss_cold: every seed steps back at every coarse carry, by design, by up to 67 mean steps at the middle carry. Off the carries the largest error was 2.4 codes, and seed 12 at ss_cold also stepped back at every 32nd code. One LO-only window took about 0.9 s on the schematic (a sample of four or five windows 3.6 to 5.6 s).
+     - Covered. ``make sizing`` at commit 420eb41: the ``trim DAC`` line gives 277 um² of device area (under 300 um²), ``DAC fine range over a coarse step`` is 1.19 (ff_cold) to 1.31 (ss_hot), and ``DAC range`` is narrowest at ss_cold (±17.4 uA). The fine reference's diode is 14 repeated devices of the slave's size, because the kit's ss and ff corners follow a device's total width, and one wide diode had spread the fine range from 1.24 to 1.76 coarse steps. ``make dac-sweep`` at commit 420eb41 swept codes 212 to 812 with 30 seeds at tt and ss_cold: most seeds step back at the coarse carries, by design, by up to 64 mean steps at the middle carry. Off the coarse carries the largest error was 1.7 codes, and seeds 7, 13 and 23 also stepped back where fine bit 5 switches. One LO-only window took about 0.9 s on the schematic (a sample of four or five windows 3.6 to 5.6 s).
 
 Review of the trim plan
 -----------------------
@@ -312,17 +312,17 @@ Review of the trim plan
      - The study's NMOS cascode gate was solved at 1.873 to 1.894 V, above the supply.
      - serious
      - LO common mode 1.40 V, VCASN from a PMOS in triode aimed at 1.675 V, and the NMOS cascodes widened to 33.18/0.3 um. Every bias node lies at least 0.1 V inside the rails.
-     - Covered by the sizing. ``make sizing`` at commit ea1b2a4: the ``bias node`` lines are least at VCASN at every corner, 137 mV (tt), 133 mV (ss_cold), 149 mV (ss_hot), 122 mV (ff_cold) and 136 mV (ff_hot) from VDD. On the schematic at commit 0f52914 the ``op`` bench gave ``bias_margin_mv`` of 122 mV (ff_cold) to 149 mV (ss_hot), and ``headroom_mv`` of 59.1 mV at ss_cold, the least, which meets the 50 mV of the ``headroom`` row on the schematic.
+     - Covered by the sizing. ``make sizing`` at commit ea1b2a4: the ``bias node`` lines are least at VCASN at every corner, 137 mV (tt), 133 mV (ss_cold), 149 mV (ss_hot), 122 mV (ff_cold) and 136 mV (ff_hot) from VDD. On the schematic at commit 420eb41 the ``op`` bench gave ``bias_margin_mv`` of 122 mV (ff_cold) to 149 mV (ss_hot), and ``headroom_mv`` of 59.0 mV at ss_cold, the least, which meets the 50 mV of the ``headroom`` row on the schematic.
    * - V2
      - The DAC loads the outputs through the cascodes, and a PMOS DAC cut tau_o from 42.6 to 29.5 ns at tt.
      - serious
      - The sizing counts the DAC's conductance and capacitance at the loads' drains, and finds tau_o at codes 0, 512 and 1023.
-     - Covered by the sizing. ``make sizing`` at commit ea1b2a4: ``DAC at a load drain`` is 1.643 to 2.985 uS and 10.43 to 14.37 fF, ``g_o, trim DAC through the PMOS cascode`` 0.05 to 0.06 uS, and ``C_eff`` 0.4 to 0.6 fF more than without the DAC. ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (90.8 ns, codes 0 and 1023). On the schematic at commit 0f52914 the ``op`` bench's ``tau_o_ns``, the least of the three codes, was 91.3 ns at ff_hot, the least, which meets the 20 ns of the ``tau_o`` row on the schematic. At tt it was 115.6 ns against the sizing's 119.5 ns.
+     - Covered by the sizing. ``make sizing`` at commit ea1b2a4: ``DAC at a load drain`` is 1.643 to 2.985 uS and 10.43 to 14.37 fF, ``g_o, trim DAC through the PMOS cascode`` 0.05 to 0.06 uS, and ``C_eff`` 0.4 to 0.6 fF more than without the DAC. ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (90.8 ns, codes 0 and 1023). On the schematic at commit 420eb41 the ``op`` bench's ``tau_o_ns``, the least of the three codes, was 91.5 ns at ff_hot, the least, which meets the 20 ns of the ``tau_o`` row on the schematic. At tt it was 115.8 ns against the sizing's 119.4 ns.
    * - V3
      - A trim row in shares of the DAC's range is loosened by a larger DAC.
      - serious
      - The own row ``trim_current`` holds the correction current in uA, at most 19 uA in every sample, and the LO-only row counts as met only where it passes too.
-     - Covered on the schematic. The ``trim_current`` row is met at every corner at commit 0f52914 (at most 7.18 uA). The LO-only row is met at tt, ss_cold, ss_hot and ff_hot, where ``trim_current`` passes too, and missed at ff_cold.
+     - Covered on the schematic. The ``trim_current`` row is met at every corner at commit 420eb41 (at most 7.08 uA), and so is the LO-only row.
    * - V4
      - One noisy window is not a reading for the search.
      - serious
@@ -332,4 +332,4 @@ Review of the trim plan
      - The CI budget did not add up on two cores, and the quad fault needs more windows.
      - serious
      - The budget assumes one LO-only window of 2 s, and the search stops once two windows read past the band at the same rail.
-     - Measured on the schematic. One window took about 0.9 s, and the row's 150 samples took 83 s on eight cores (9.9 core-minutes). The quad fault's re-run, with its sizing build, took 212 s in CI at commit 0f52914 on eight cores. Open: the time on the first extracted layout.
+     - Measured on the schematic. One window took about 0.9 s on one core, and the row's 150 samples took 90 s on eight cores. In a CI run of commit 81109be held to two cores (``taskset``), ``make test`` took 1291 s, of which sign-off's benches took 255 s and its faults 730 s. Open: the time on the first extracted layout.

@@ -394,10 +394,10 @@ Trim DAC
 The trim DAC has 10 bits, split into a coarse DAC of 4 bits and a fine DAC of 6 bits, both built from one unit finger of 3/1 um.
 
 - The coarse DAC holds 15 unit fingers (1, 2, 4 and 8 for TRIM6 to TRIM9) at VDACC. Its master is 4 unit fingers, fed from IBIAS by MNDACC.
-- The fine DAC holds 63 unit fingers (1 to 32 for TRIM0 to TRIM5) at VDACF. Its master is 4 unit fingers, fed by one unit finger at VDACC through an NMOS mirror of 12:1 (MNFINE 5.04/2 um to MNDACF 0.42/2 um).
+- The fine DAC holds 63 unit fingers (1 to 32 for TRIM0 to TRIM5) at VDACF. Its master is 4 unit fingers, fed by one unit finger at VDACC through an NMOS mirror of 14:1, whose diode is 14 separate devices (MNFINE0 to MNFINE13) of the slave's own size, 0.42/2 um (MNDACF).
 - Each bit has one PMOS steering pair of 0.42/0.15 um into the loads' drains (YP and YN) and one inverter for its complement.
 
-A fine finger therefore nominally carries 1/48 of a coarse one, and the 63 fine fingers cover a coarse step with room. In the run at commit ea1b2a4 the fine range was 1.24 (ss_cold) to 1.76 (ff_cold) times a coarse step. The DAC's device area was 276 um², under the plan's 300 um² (the plan, section Offset).
+A fine finger therefore nominally carries 1/56 of a coarse one, and the 63 fine fingers cover a coarse step with room. In the run at commit ea1b2a4 the diode was one device of 5.04/2 um with one finger against the 12:1 of that run, and the fine range was 1.24 (ss_cold) to 1.76 (ff_cold) times a coarse step. The kit's ss and ff corners follow a device's total width, so a diode of 5.04 um total width (tried as 12 fingers of 0.42 um) divided by 13.9 at ss_cold and by 9.3 at ff_cold, while twelve separate devices of 0.42 um divide by 12 at every corner to within the VDS difference of the two sides. With the repeated diode and the division widened to 14:1, ``make sizing`` at commit 420eb41 gave a fine range of 1.19 (ff_cold) to 1.31 (ss_hot) coarse steps, a fine code step of 0.83 mV (ss_cold) to 1.36 mV (ff_hot), and a DAC range of ±17.4 uA (ss_cold) to ±22.0 uA (ff_hot), with 277 um² of device area. The other figures and the tables of this guide are those of the run at commit ea1b2a4. The DAC's device area was 276 um², under the plan's 300 um² (the plan, section Offset).
 
 The loop sets the coarse current so that the DAC's range is 5 Pelgrom sigma of the difference current at the worst corner, unless the fine code step would then pass 0.92 of its 2.5 mV budget. In this run the range set the current. The narrowest range was ±17.4 uA at ss_cold, against a largest Pelgrom sigma of 3.45 uA at ff_cold.
 
