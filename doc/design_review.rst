@@ -284,7 +284,7 @@ Simulation of the foreground trim
      - The trim hides a quad device narrowed by 25%.
      - serious
      - The LO-only bench prints ``trim_ua``, and the own row ``trim_current`` holds it at 19 uA or less in every sample.
-     - Covered. The ``trim_current`` row on the schematic at commit 420eb41 is met at every corner, at most 7.08 uA (ss_cold). The ``quad_device_width`` fault (MQ1 at half width, one halving) ran every sample to code 1023 at commit 0f52914, with the LO-only row at -1157 mV (ss_cold) and ``trim_current`` at 22.7 uA (ff_hot), and sign-off runs it on every CI run. ``tests/test_trim_search.py`` runs the bench's search on plants that end at codes 30 and 993, which print 19.26 uA, just past the row, and at codes 40 and 983, which print 18.86 uA.
+     - Covered. The ``trim_current`` row on the schematic at commit 420eb41 is met at every corner, at most 7.08 uA (ss_cold). The ``quad_device_width`` fault (MQ1 at half width, one halving) ran every sample to code 1023 at commit 0f52914, with ``trim_current`` at 22.7 uA (ff_hot). In CI at commit eabbbcd sign-off caught it on the LO-only row with one halving, at -1157 mV (ss_cold). ``tests/test_trim_search.py`` runs the bench's search on plants that end at codes 30 and 993, which print 19.26 uA, just past the row, and at codes 40 and 983, which print 18.86 uA.
    * - T4
      - A search with a stored gain fails beyond 12% of gain error.
      - serious
@@ -312,7 +312,7 @@ Review of the trim plan
      - The study's NMOS cascode gate was solved at 1.873 to 1.894 V, above the supply.
      - serious
      - LO common mode 1.40 V, VCASN from a PMOS in triode aimed at 1.675 V, and the NMOS cascodes widened to 33.18/0.3 um. Every bias node lies at least 0.1 V inside the rails.
-     - Covered by the sizing. ``make sizing`` at commit ea1b2a4: the ``bias node`` lines are least at VCASN at every corner, 137 mV (tt), 133 mV (ss_cold), 149 mV (ss_hot), 122 mV (ff_cold) and 136 mV (ff_hot) from VDD. On the schematic at commit 420eb41 the ``op`` bench gave ``bias_margin_mv`` of 122 mV (ff_cold) to 149 mV (ss_hot), and ``headroom_mv`` of 59.0 mV at ss_cold, the least, which meets the 50 mV of the ``headroom`` row on the schematic.
+     - Covered by the sizing. ``make sizing`` at commit ea1b2a4: the ``bias node`` lines are least at VCASN at every corner, 137 mV (tt), 133 mV (ss_cold), 149 mV (ss_hot), 122 mV (ff_cold) and 136 mV (ff_hot) from VDD. On the schematic at commit 420eb41 the ``op`` bench gave ``bias_margin_mv`` of 122 mV (ff_cold) to 149 mV (ss_hot), and ``headroom_mv`` of 59.0 mV at ss_cold, the least, which meets the 50 mV of the ``headroom`` row on the schematic. ``tests/test_op_bench.py`` runs the bench on a plant whose least margin is 48 or 52 mV, and reads 47.8 and 51.8 mV.
    * - V2
      - The DAC loads the outputs through the cascodes, and a PMOS DAC cut tau_o from 42.6 to 29.5 ns at tt.
      - serious
@@ -332,4 +332,4 @@ Review of the trim plan
      - The CI budget did not add up on two cores, and the quad fault needs more windows.
      - serious
      - The budget assumes one LO-only window of 2 s, and the search stops once two windows read past the band at the same rail.
-     - Measured on the schematic. One window took about 0.9 s on one core, and the row's 150 samples took 90 s on eight cores. In a CI run of commit 81109be held to two cores (``taskset``), ``make test`` took 1291 s, of which sign-off's benches took 255 s and its faults 730 s. Open: the time on the first extracted layout.
+     - Measured on the schematic. One window took about 0.9 s on one core, and the row's 150 samples took 90 s on eight cores. In a CI run of commit eabbbcd held to two cores (``taskset``), ``make test`` took 1272 s, of which sign-off's benches took 281 s and its two faults 738 s, and the whole script 21 minutes. Open: the time on the first extracted layout.

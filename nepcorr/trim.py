@@ -62,13 +62,16 @@ def run(deck: str, folder: str | Path, names: tuple[str, ...] = FIGURES) -> dict
     return read_figures(log, names)
 
 
-def cell_deck(corner: str, seed: int | None, deck: str | None = None, temp: float | None = None) -> str:
-    """The LO-only deck with the kit's corner, a mismatch seed and the netlist, as sign-off assembles it."""
+def cell_deck(corner: str, seed: int | None, deck: str | None = None, temp: float | None = None,
+              netlist: str | None = None) -> str:
+    """A bench deck (the LO-only one by default) with the kit's corner, a mismatch seed and the netlist, as
+    sign-off assembles it."""
     deck = LO_ONLY.read_text() if deck is None else deck
-    try:
-        netlist = NETLIST.read_text()
-    except OSError as error:
-        raise TrimError(f"can't read {NETLIST}: {error.strerror}; run make netlists") from error
+    if netlist is None:
+        try:
+            netlist = NETLIST.read_text()
+        except OSError as error:
+            raise TrimError(f"can't read {NETLIST}: {error.strerror}; run make netlists") from error
     header = cellsim.header(corner, seed)
     if temp is not None:
         header = re.sub(r"^\.temp .*$", f".temp {temp:g}", header, flags=re.MULTILINE)

@@ -147,7 +147,7 @@ The trim search runs in the `lo_only` deck's control block, in the way a receive
 | sign-off | `signoff run signoff/nepcorr.toml` | DRC in Magic's and KLayout's full rules, LVS, extraction, the specification rows and the planted faults |
 | guard rings | `make check-rings` | every tap ring is a closed loop of tap with contacts up to met1, on VSS (p-tap) or VDD (n-tap), and every MOS diffusion sits inside a ring of its polarity |
 | deviceless LVS | `make check-empty-lvs` | each ring's extracted ports match its schematic and neither view holds a device, because `signoff`'s LVS refuses a schematic without devices |
-| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance, the MiM capacitance, the gm/ID tables, the pulse and the sizing code with its hand comparisons |
+| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance, the MiM capacitance, the gm/ID tables, the pulse and the sizing code with its hand comparisons, the schematic and its netlist against the sizing, the benches' include, the `op` bench's decay fit, headroom and bias margin on plants and against the sizing at tt, the trim search on model plants, and the trim studies' statistics |
 | figures | `.venv/bin/python -m pytest -m after_signoff` | each footprint against sign-off's `area_um2` |
 
 The guard-ring check is `nepcorr/checks/rings.py`, in KLayout Python. It runs under `$PYTHON_EXE`, so set that to a Python with the `klayout` module. It prints one line for each ring and each MOS diffusion that it found, and fails on a missing or unreadable GDS.
