@@ -244,12 +244,9 @@ def devices(design: Design) -> list[Device]:
     out.append(_pmos("MDACFR", "trim DAC", "NFINE", "VDACC", "VDD", d.dac_w, d.dac_l))
     # Repeat the diode as separate devices as wide as the slave. The kit's ss and ff corners follow a device's
     # total width, so one wide multi-finger diode divides by 9.3 at ff -40 C and by 13.9 at ss -40 C.
-    if d.fine_diode_units == 1:
-        out.append(_nmos("MNFINE", "trim DAC", "NFINE", "NFINE", "VSS", d.fine_diode_w, d.fine_diode_l))
-    else:
-        for unit in range(d.fine_diode_units):
-            out.append(_nmos(f"MNFINE{unit}", "trim DAC", "NFINE", "NFINE", "VSS",
-                             d.fine_diode_w / d.fine_diode_units, d.fine_diode_l))
+    for unit in range(d.fine_diode_units):
+        out.append(_nmos(f"MNFINE{unit}", "trim DAC", "NFINE", "NFINE", "VSS", d.fine_diode_w / d.fine_diode_units,
+                         d.fine_diode_l))
     out.append(_nmos("MNDACF", "trim DAC", "VDACF", "NFINE", "VSS", d.dac_fine_slave_w, d.dac_fine_slave_l))
     out.append(_pmos("MDACCM", "trim DAC", "VDACC", "VDACC", "VDD", d.dac_w * d.dac_coarse_master, d.dac_l,
                      d.dac_coarse_master))

@@ -6,7 +6,6 @@ import argparse
 import concurrent.futures
 import json
 import math
-import multiprocessing
 import numbers
 import re
 import sys
@@ -253,29 +252,21 @@ def table(results: Sequence[CornerResult]) -> str:
 
 # Runs
 
-_folder: Path | None = None
-
-
-def claim_folder(folders) -> None:
-    global _folder
-    _folder = Path(folders.get())
-
-
 def run_point(design: cell.Design, corner: str) -> dict:
-    return cellsim.operating_point(design, corner, _folder)
+    return cellsim.operating_point(design, corner, gmid.worker_folder())
 
 
 def run_seed(design: cell.Design, corner: str, seed: int, point: dict, logs: Path) -> list[float]:
     deck = sweep_deck(design, corner, seed, point)
     try:
-        log = gmid.run_ngspice(deck, _folder, cellsim.TIMEOUT_S)
+        log = gmid.run_ngspice(deck, gmid.worker_folder(), cellsim.TIMEOUT_S)
     except gmid.SimulationError as error:
         raise SweepError(f"{corner} seed {seed}: {error}") from error
     (logs / f"{corner}_seed{seed:02d}.log").write_text(log)
     try:
         return read_sweep(log)
     except SweepError as error:
-        raise SweepError(f"{corner} seed {seed} in {_folder}: {error}") from error
+        raise SweepError(f"{corner} seed {seed} in {gmid.worker_folder()}: {error}") from error
 
 
 def sweep(design: cell.Design, out: Path, workers: int = WORKERS, seeds: Sequence[int] = SEEDS,
@@ -283,12 +274,7 @@ def sweep(design: cell.Design, out: Path, workers: int = WORKERS, seeds: Sequenc
     """Every seed at every corner, each run in the folder of the worker that takes it."""
     logs = out / "logs"
     logs.mkdir(parents=True, exist_ok=True)
-    context = multiprocessing.get_context()
-    folders = context.Queue()
-    for worker in range(1, workers + 1):
-        folders.put(str(out / f"worker{worker}"))
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=claim_folder,
-                                                initargs=(folders,)) as pool:
+    with gmid.worker_pool(out, workers) as pool:
         # Load drains of each corner from its nominal operating point
         points = dict(zip(corners, pool.map(run_point, [design] * len(corners), corners)))
         for corner in corners:

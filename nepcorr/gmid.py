@@ -6,6 +6,7 @@ import argparse
 import concurrent.futures
 import functools
 import math
+import multiprocessing
 import os
 import re
 import shlex
@@ -154,6 +155,31 @@ def runner_problem(jobs: int, most: int) -> str | None:
     if shutil.which("ngspice") is None:
         return "ngspice is not on PATH"
     return None
+
+
+_worker_folder: Path | None = None
+
+
+def _claim_worker_folder(folders) -> None:
+    global _worker_folder
+    _worker_folder = Path(folders.get())
+
+
+def worker_folder() -> Path:
+    """The run folder of the worker process that calls it."""
+    if _worker_folder is None:
+        raise SimulationError("no run folder: call this only inside a worker_pool")
+    return _worker_folder
+
+
+def worker_pool(out: str | Path, workers: int) -> concurrent.futures.ProcessPoolExecutor:
+    """A process pool in which each worker keeps its own run folder, out/worker1 to out/workerN."""
+    context = multiprocessing.get_context()
+    folders = context.Queue()
+    for worker in range(1, workers + 1):
+        folders.put(str(Path(out) / f"worker{worker}"))
+    return concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context,
+                                                  initializer=_claim_worker_folder, initargs=(folders,))
 
 
 def run_ngspice(deck_text: str, folder: str | Path, timeout_s: float) -> str:

@@ -5,12 +5,13 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from nepcorr import trim, trim_study
 
 CONFIG = "signoff/nepcorr.toml"
 RUNS = Path("build/signoff/nepcorr.sim.lo_only/spec")
@@ -18,24 +19,15 @@ SAMPLES = 300
 CORNER = "tt"
 LIMIT_MV = 10.0
 
-END = re.compile(r"^end_mv = (\S+)\s*$", re.MULTILINE)
-
-
 class MonteCarloError(RuntimeError):
     """A sample run or a table that can't be read."""
 
 
 def end_value(log: str, where: str) -> float:
-    values = END.findall(log)
-    if len(values) != 1:
-        raise MonteCarloError(f"{where} prints end_mv {len(values)} times")
     try:
-        value = float(values[0])
-    except ValueError as error:
-        raise MonteCarloError(f"{where} prints end_mv = {values[0]!r}") from error
-    if not math.isfinite(value):
-        raise MonteCarloError(f"{where} prints end_mv = {values[0]}")
-    return value
+        return trim.read_figures(log, ("end_mv",))["end_mv"]
+    except trim.TrimError as error:
+        raise MonteCarloError(f"{where}: {error}") from error
 
 
 def read_samples(folder: Path, corner: str = CORNER, samples: int = SAMPLES) -> np.ndarray:
@@ -56,12 +48,12 @@ def read_samples(folder: Path, corner: str = CORNER, samples: int = SAMPLES) -> 
 
 def statistics(values: np.ndarray) -> dict[str, float]:
     """Mean, 3 sigma (sample standard deviation) and the worse of |mean - 3 sigma| and |mean + 3 sigma|."""
-    if len(values) < 2 or not np.all(np.isfinite(values)):
-        raise MonteCarloError("the statistics need at least two finite values")
-    mean = float(np.mean(values))
-    three_sigma = 3 * float(np.std(values, ddof=1))
-    return {"mean": mean, "three_sigma": three_sigma, "worst": max(abs(mean - three_sigma), abs(mean + three_sigma)),
-            "least": float(values.min()), "greatest": float(values.max())}
+    try:
+        figures = trim_study.spread(values, "end_mv")
+    except trim_study.StudyError as error:
+        raise MonteCarloError(str(error)) from error
+    return {"mean": figures.mean, "three_sigma": figures.three_sigma, "worst": figures.worst,
+            "least": float(np.min(values)), "greatest": float(np.max(values))}
 
 
 def signoff_bounds(path: Path, corner: str = CORNER) -> tuple[float, float]:

@@ -6,7 +6,6 @@ import argparse
 import concurrent.futures
 import json
 import math
-import multiprocessing
 import numbers
 import re
 import sys
@@ -208,17 +207,9 @@ def three_period_deck(deck: str, code: int, periods: int = 3) -> str:
 
 # Drift runs
 
-_folder: Path | None = None
-
-
-def claim_folder(folders) -> None:
-    global _folder
-    _folder = Path(folders.get())
-
-
 def drift_seed(corner: str, seed: int, trim_temp: float, step: float = TEMP_STEP) -> dict:
     """Search the code at the trim temperature, then read the window at that code below and above it."""
-    folder = _folder
+    folder = gmid.worker_folder()
     try:
         record = trim.run(trim.cell_deck(corner, seed), folder)
         code = int(record["trim_code"])
@@ -234,13 +225,8 @@ def drift_seed(corner: str, seed: int, trim_temp: float, step: float = TEMP_STEP
 
 def drift_runs(out: Path, jobs: int, corners: Sequence[str] = DRIFT_CORNERS, seeds: Sequence[int] = SEEDS,
                log=print) -> dict[str, dict[int, dict]]:
-    context = multiprocessing.get_context()
-    folders = context.Queue()
-    for worker in range(1, jobs + 1):
-        folders.put(str(out / f"worker{worker}"))
     records: dict[str, dict[int, dict]] = {corner: {} for corner in corners}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=claim_folder,
-                                                initargs=(folders,)) as pool:
+    with gmid.worker_pool(out, jobs) as pool:
         futures = {pool.submit(drift_seed, corner, seed, gmid.CORNERS[corner].temp): (corner, seed)
                    for corner in corners for seed in seeds}
         try:
