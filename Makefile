@@ -10,9 +10,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 # Cells whose LVS sign-off can't judge, because they hold no device
 RING_CELLS := ptap_ring nwell_ring
 
-.PHONY: all layouts tables sizing schematic netlists benches mc test check-empty-lvs check-rings signoff lock dac-sweep trim-drift trim-checks three-period clean
+.PHONY: all layouts tables sizing schematic netlists benches pulse mc test check-empty-lvs check-rings signoff lock dac-sweep trim-drift trim-checks three-period clean
 
-all: layouts sizing netlists benches
+all: layouts sizing netlists benches pulse
 
 # Install the package and its test tools into a local venv
 $(PYTHON): pyproject.toml
@@ -53,6 +53,10 @@ netlists: $(PYTHON)
 # Write the benches' include of sized figures
 benches: $(PYTHON)
 	$(PYTHON) -m nepcorr.benches --sizing $(BUILD)/sizing.json --out $(BUILD)/bench
+
+# Run the pulse bench at tt on the schematic and print its figures
+pulse: netlists benches
+	signoff sim $(CONFIG) pulse --corner tt --schematic
 
 # Run the unit tests, sign-off, the own checks and the figure comparisons
 test: layouts sizing netlists benches

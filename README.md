@@ -11,7 +11,7 @@ You need the machine's EDA tools on `PATH` (Magic, Netgen, KLayout, ngspice), `P
 Two commands set up and check everything:
 
 ```
-make        # creates .venv, draws every layout into build/, writes every netlist and sizes the correlator
+make        # creates .venv, draws every layout into build/, writes every netlist, sizes the correlator and runs its pulse bench at tt
 make test   # runs pytest, then signoff run signoff/nepcorr.toml, then the checks that read its report
 ```
 
@@ -129,8 +129,13 @@ The benches are ngspice decks in `benches/`, which sign-off runs on the netlist 
 | --- | --- | --- |
 | `op` | DC point with RST asserted at code 512, then RST released and a differential kick of about 20 mV on the outputs at codes 0, 512 and 1023, with an inductor carrying the DC difference current so the outputs stay balanced | `tail_v`, `quad_source_v`, `headroom_mv` (least VDS - VDSAT of the saturated devices), `bias_margin_mv`, `tau_o_ns` (least of the three codes, from the decay at 10, 50 and 90 ns) |
 | `lo_only` | one 6.5 ns period from a DC point with RST asserted, LO pulse of 144 mV p-p centred at 3.75 ns, RF at its common mode, 10 fF on each output; the trim search in one ngspice run | `end_mv`, `trim_code`, `trim_ua`, `untrimmed_mv`, `lo_part_mv`, `windows` |
+| `pulse` | the `lo_only` trim search, then at the code found four runs from a DC point with RST asserted to 7.70 ns with synchronized 144 mV p-p pulses (centred at 3.75 ns, centred with RF inverted, early at 1.875 ns, late at 5.625 ns), two runs of the integral check's pulses, and four runs with DC inputs for the gain; 10 fF on each output | `peak_mv`, `inverted_peak_mv` (signed), `peak_early_mv`, `peak_late_mv`, `held_fraction` (value at 6.25 ns over the peak, centred), `residue_mv` (largest magnitude at 7.50 ns of the four pulse runs), `supply_ma` (mean VDD current from 0 to 6.5 ns, centred, which holds IBIAS because its source hangs from VDD), `gain` (V/s for each V² of input product), `trim_code`; from the `post` script `integral_out_mv`, `integral_expected_mv` and `integral_error_pct` |
 
 The trim search runs in the `lo_only` deck's control block, in the way a receiver would run it with the RF muted. The first window is at code 512. Each next code is the present one less the end value over the sized code step, rounded, and clipped to 0 to 1023. Where the last two codes are at least 20 apart and their secant lies within 0.7 to 1.4 of the sized step, the secant is used instead. The search stops when the end value is within 0.6 of a code step, or when two windows read past that band with the same sign at the same end of the range, and it runs at most four windows. `doc/trim.rst` tells how the receiver runs the trim on silicon.
+
+The `pulse` deck holds a copy of the `lo_only` search, and `tests/test_pulse_bench.py` fails when the two differ. The residue is read at 7.50 ns, 1.00 ns after RST rises at the start of the next period, because the DC point has already cleared the outputs and a residue read in the first clear would pass with any switch. `make pulse`, which `make` runs, prints the bench's figures at tt on the schematic in about 7 s.
+
+The multiplier gain comes from four runs with 10 mV DC inputs on RF and LO in all four sign combinations. The output slope from 2.25 to 4.25 ns gives (s₊₊ − s₊₋ − s₋₊ + s₋₋)/4, so the offset and each input's own feedthrough cancel. The integral check (`nepcorr/analysis/integral.py`, the bench's `post` script) reads the waveforms of two runs with pulses of 30 mV peak and τm = 1.4 ns centred at 3.75 ns, once with RF as it is and once inverted. It integrates the applied v_RF·v_LO with numpy from 1.25 to 6.0 ns, scales it by the printed gain, and compares it with half the difference of the two outputs' change over the same span, which cancels the offset and the LO's own feedthrough. The pulses are wider than the signal's, so the check judges the integration and not the cell's bandwidth, and small, so they compress the multiplier by under 10% while they give at least 20 mV at every corner (`tests/test_pulse_bench.py` holds both on the schematic). A missing, truncated or garbled waveform, or a missing or garbled gain, fails the check.
 
 | target | what it runs |
 | --- | --- |
@@ -147,17 +152,18 @@ The trim search runs in the `lo_only` deck's control block, in the way a receive
 | sign-off | `signoff run signoff/nepcorr.toml` | DRC in Magic's and KLayout's full rules, LVS, extraction, the specification rows and the planted faults |
 | guard rings | `make check-rings` | every tap ring is a closed loop of tap with contacts up to met1, on VSS (p-tap) or VDD (n-tap), and every MOS diffusion sits inside a ring of its polarity |
 | deviceless LVS | `make check-empty-lvs` | each ring's extracted ports match its schematic and neither view holds a device, because `signoff`'s LVS refuses a schematic without devices |
-| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance, the MiM capacitance, the gm/ID tables, the pulse and the sizing code with its hand comparisons, the schematic and its netlist against the sizing, the benches' include, the `op` bench's decay fit, headroom and bias margin on plants and against the sizing at tt, the trim search on model plants, and the trim studies' statistics |
-| figures | `.venv/bin/python -m pytest -m after_signoff` | each footprint against sign-off's `area_um2` |
+| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance, the MiM capacitance, the gm/ID tables, the pulse and the sizing code with its hand comparisons, the schematic and its netlist against the sizing, the benches' include, the `op` bench's decay fit, headroom and bias margin on plants and against the sizing at tt, the trim search on model plants, the trim studies' statistics, the integral check on synthetic waveforms with a rectangular product against its closed form, the pulse bench on a behavioural plant with cases just past each of its rows, the pulse bench's search against the `lo_only` one, and the integral check's pulses on the schematic at every corner |
+| figures | `.venv/bin/python -m pytest -m after_signoff` | each footprint against sign-off's `area_um2`, and the pulse bench's peak (tt, ss_hot), residue (ss_cold), supply and gain (tt) against the sizing |
 
 The guard-ring check is `nepcorr/checks/rings.py`, in KLayout Python. It runs under `$PYTHON_EXE`, so set that to a Python with the `klayout` module. It prints one line for each ring and each MOS diffusion that it found, and fails on a missing or unreadable GDS.
 
-Sign-off plants one fault of its own in a copy of the project.
+Sign-off plants each of the faults below in a copy of the project and its build.
 
 | fault | patch | must fail |
 | --- | --- | --- |
 | `ring_segment` | `tests/faults/ring_segment.patch` leaves the left segment out of every tap ring | `make check-rings`, with "ring is open" |
 | `quad_device_width` | `tests/faults/quad_device_width.patch` writes the quad device MQ1 at half its width into `build/sizing.json`, so the schematic drawn from it holds the narrow device | the LO-only row (`spec:lo_only_3sigma`) |
+| `reset_switch_width` | `tests/faults/reset_switch_width.patch` writes the reset switch devices MSWN and MSWP at half their width into `build/sizing.json` (one cut) | the residue row (`spec:residue`) |
 
 `make lock` copies the locked specification into `signoff/`. Never edit `signoff/nepcorr.limits.toml`, because sign-off compares it with the lock.
 
