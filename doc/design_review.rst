@@ -3,7 +3,7 @@ Design review
 
 These tables carry every finding of the design review of the correlator architecture, the cases of the second review of the plan, and the findings of the later reviews and simulations into the project. A row names the case that fails, how serious it is, the fix that the design takes, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching ``unbuilt`` or ``nepcorr:spec`` row stays in ``signoff/pending`` until it is.
 
-The sizing code is built. A row that it covers names the line of its output, with the worst figure and its corner, from the run of ``make sizing`` at commit ea1b2a4 (see Sizing of the correlator), except where it names commit 420eb41, which changed the trim DAC's fine divider. The correlator's schematic and its ``op`` and ``lo_only`` benches are built. A row that they cover names the figure of ``signoff sim`` on the schematic at commit 420eb41, or of the study target that ran on that schematic (see Trimming the correlator's offset). The pulse bench and the layout are not built yet. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
+The sizing code is built. A row that it covers names the line of its output, with the worst figure and its corner, from the run of ``make sizing`` at commit ea1b2a4 (see Sizing of the correlator), except where it names commit 420eb41, which changed the trim DAC's fine divider. The correlator's schematic and its ``op`` and ``lo_only`` benches are built. A row that they cover names the figure of ``signoff sim`` on the schematic at commit 420eb41, or of the study target that ran on that schematic (see Trimming the correlator's offset). The ``pulse`` bench is built too, and a row that it covers names the figure of ``signoff run`` at commit b074351 on the schematic, which the table at the end of this page holds for every corner. The layout is not built yet. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
 
 The auto-zero loop and then the output commutator were dropped for a foreground trim. The findings that concern only them are marked superseded and kept for the record.
 
@@ -23,7 +23,7 @@ Findings of the design review
      - The outputs do not integrate. The first plan's quad devices (17.3/0.15 um at 175 uA) give g_o near 0.4 mS, so tau_o = 2 C_eff / g_o is 0.2 ns and a synchronized pulse has decayed to 0.4 mV by 4.95 ns.
      - serious
      - Bleed sources carry most of the RF pair's current, so the quad carries about 125 uA a side with L = 0.5 um, and one cascode on each side (NMOS on the quad's drains, PMOS on the loads) raises the output resistance. tau_o stays over 20 ns at every corner.
-     - Sizing, ``make sizing`` at commit ea1b2a4: ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (90.8 ns), and ``g_o, each output (AC)`` is greatest there (2.22 uS). The own row ``tau_o`` now asks for 20 ns. On the schematic, the ``op`` bench's ``tau_o_ns`` held by that row, and the narrow reset switch fault on the residue row. Not built yet: ``nepcorr:spec:tau_o*`` and ``unbuilt:fault:reset_switch_width`` stay pending. The quad's long channel is in the ``switch_quad`` cell (L = 0.5 um), which is signed off for DRC, LVS and extraction.
+     - Sizing, ``make sizing`` at commit ea1b2a4: ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (90.8 ns), and ``g_o, each output (AC)`` is greatest there (2.22 uS). The own row ``tau_o`` now asks for 20 ns. On the schematic, the ``op`` bench's ``tau_o_ns`` is held by that row, and the ``reset_switch_width`` fault is caught on the residue row (9.40 mV at ss_cold in ``signoff run`` at commit b074351). ``nepcorr:spec:tau_o`` stays pending until the layout is drawn. The quad's long channel is in the ``switch_quad`` cell (L = 0.5 um), which is signed off for DRC, LVS and extraction.
    * - 2
      - The auto-zero stores its correction at V_az = dI / (g_az + g_o), not at zero, and the second clear leaves dI g_o / (g_az + g_o), 34 mV at 3 sigma at tt with the first plan's figures.
      - serious
@@ -48,7 +48,7 @@ Findings of the design review
      - The reset switch is weak at VCM = 1.0 V, and a 0.40 ns second clear leaves 7.4 mV of the auto-zero voltage.
      - serious
      - VCM = 1.2 V, and the PMOS half sized with its n-well at 1.8 V. The switch and its dummies count in C_eff. The sizing widened the PMOS to 13.5/0.15 um. The second clear went with the auto-zero loop.
-     - Sizing, ``make sizing`` at commit ea1b2a4: ``residue at 7.50 ns`` is worst at ss_cold (0.627 mV, against 2.5 mV), as is ``R_on, R_on C_eff`` (1366 ohm, 0.164 ns). The ``reset_switch`` primitive is in the library. On the schematic, the pulse bench's residue at ss_cold. Not built yet: ``nepcorr:spec:residue*``, ``unbuilt:bench:pulse`` and ``unbuilt:fault:reset_switch_width``.
+     - Sizing, ``make sizing`` at commit ea1b2a4: ``residue at 7.50 ns`` is worst at ss_cold (0.627 mV, against 2.5 mV), as is ``R_on, R_on C_eff`` (1366 ohm, 0.164 ns). The ``reset_switch`` primitive is in the library. On the schematic, ``signoff run`` at commit b074351: the pulse bench's ``residue_mv`` is worst at ss_cold (0.898 mV against the row's 5 mV) and at most 0.023 mV at the other corners. That is 2.2 times the sizing's formula from the same end value (0.412 mV), because the clear decays more slowly than R_on C_eff = 0.164 ns. A run of the centred pulse at ss_cold, outside the project's targets, showed a time constant of 0.17 ns just after RST rose and 0.20 ns by 7.5 ns. ``tests/test_pulse_figures.py`` holds the two within a factor of 3. The ``reset_switch_width`` fault (MSWN and MSWP at half width, one cut) read 9.40 mV at ss_cold and was caught. ``nepcorr:spec:residue`` stays pending until the layout is drawn.
    * - 7
      - CI does not finish within 60 minutes on two cores with 20 s LO-only runs.
      - serious
@@ -58,7 +58,7 @@ Findings of the design review
      - The peak budget assumes an ideal integrator, and the first plan reaches 89 mV against 100 mV at ss 85 C.
      - serious
      - The sizing code predicts the peak with a leaky-integrator model driven by the pulse product through the cell's DC transfers, which count the compression, and aims for a margin near 1.5 at the worst corner.
-     - Sizing, ``make sizing`` at commit ea1b2a4: ``leaky peak, margin over 100 mV`` is worst at ss_hot (158.5 mV, 1.59), with ``V_ideal`` 159.2 mV there. On the schematic, the pulse bench at ss_hot, printing ``peak_mv`` beside these predictions. Not built yet: ``unbuilt:bench:pulse`` and ``nepcorr:spec:pulse_peak*``.
+     - Sizing, ``make sizing`` at commit ea1b2a4: ``leaky peak, margin over 100 mV`` is worst at ss_hot (158.5 mV, 1.59), with ``V_ideal`` 159.2 mV there. Open. On the schematic, ``signoff run`` at commit b074351: ``peak_mv`` is 97.0 mV at ss_hot against the sizing's leaky 158.5 mV and ideal 159.2 mV (-39%), and 138.4 mV at tt against 212.4 mV and 213.3 mV (-35%). The model misses because the sizing's pulse K from DC transfers is 1.5 to 1.6 times the cell's, and the CMFB's compensation capacitors integrate the signal (design review, P1 and P2). ``tests/test_pulse_figures.py`` lists the comparison as a miss. The row misses at ss_hot and stays pending as ``nepcorr:spec:pulse_peak*`` with that figure.
 
 Cases of the second review
 --------------------------
@@ -76,7 +76,7 @@ Cases of the second review
      - The plan integrates from 2.90 to 5.00 ns, 2.10 ns of the required 5 ns window. Pulses centred at 1.65 ns fall in the auto-zero phase and are cleared, so a correlation of over 100 mV reads near 0 mV, while every bench centres its pulses at 3.60 ns and passes. The LO-only row is eased too, because offset builds for 2.05 ns (1 - exp(-2.05 / 5) = 0.34) instead of 5 ns (0.63). Held: the phase table of the plan gives these times.
      - serious
      - The integrate phase lasts a full 5 ns, and the clear and auto-zero phases come before it in a longer period. The leak and offset budgets are worked for T_int = 5 ns. The plan's fallback of shortening the integrate phase is dropped.
-     - Sizing, ``make sizing`` at commit ea1b2a4: the leaky model integrates from 1.25 to 6.25 ns, and ``held fraction at 6.25 ns`` is least at ff_hot (0.978). ``untrimmed end value at 3 sigma`` and the code step use T_int = 5 ns (untrimmed end value greatest at ff_cold, 232 mV). On the schematic, the pulse bench with early and late pulses as well as centred ones, and the LO-only row read at the end of a 5 ns integrate phase. Not built yet: ``unbuilt:bench:pulse`` and ``unbuilt:bench:lo_only``, whose pending reasons carry this rule.
+     - Sizing, ``make sizing`` at commit ea1b2a4: the leaky model integrates from 1.25 to 6.25 ns, and ``held fraction at 6.25 ns`` is least at ff_hot (0.978). ``untrimmed end value at 3 sigma`` and the code step use T_int = 5 ns (untrimmed end value greatest at ff_cold, 232 mV). On the schematic, ``signoff run`` at commit b074351: the pulse bench centres its pulses at 1.875, 3.75 and 5.625 ns, and ``peak_early_mv`` and ``peak_late_mv`` lie within 0.1% of the centred peak at every corner (97.02 and 97.03 mV against 97.02 mV at ss_hot, 205.54 and 205.71 mV against 205.62 mV at ff_cold). ``held_fraction`` is least at ff_hot (0.973). The early and late rows miss with the centred one at ss_hot and stay pending (``nepcorr:spec:peak_early*``, ``nepcorr:spec:peak_late*``). The LO-only row is read at 6.25 ns, the end of the 5 ns integrate phase.
    * - S2
      - At lo_ghz = 1.0 the RF tone is at 2 GHz, so the difference tone is at 1 GHz, the LO's own frequency. On a 4 ns record both lie in the fourth bin, and LO feedthrough reads 0 dBc against the difference tone for any circuit. The sum tone at 3 GHz also holds the LO's third harmonic. Held: worked from the stimulus of the plan, and shown in numpy by ``tests/test_tones.py``.
      - serious
@@ -86,7 +86,7 @@ Cases of the second review
      - The integral check scales the pulse integral by a gain measured with small DC inputs. From the plan's figures, gm_RF = 4.2 mS and gm_LO = 0.54 mS at I_pair = 60 uA give a small-signal K of 18.9 mA/V^2, where the pulse K is 11.5 mA/V^2. The check expects 329 mV, the circuit gives about 190 mV after the leak, and the error of -42% fails the own ±25% row for a correct circuit. DC inputs present during the auto-zero are also cancelled by the loop. Held: the arithmetic follows from the plan's operating point.
      - serious
      - The integral check uses separate pulses small enough not to compress the multiplier, and the DC inputs of the gain measurement are applied only after the auto-zero ends. The ±25% limit stays.
-     - The integral check in the pulse bench's post script. Not built yet: ``unbuilt:check:integral`` and ``nepcorr:spec:integral*``, whose pending reasons carry this rule.
+     - Covered. The integral check is the pulse bench's post script (``nepcorr/analysis/integral.py``), with its own pulses of 30 mV peak and tau_m = 1.4 ns, and no auto-zero is left to cancel the DC inputs of the gain runs. In ``signoff run`` at commit b074351, ``integral_error_pct`` lies from -3.83% (ss_hot) to -2.07% (ff_cold), with 39.6 to 76.0 mV of output. ``tests/test_pulse_bench.py`` ran the check's pulses at 30 mV and 10 mV on the schematic at every corner, and the compression at 30 mV was -0.15% (ss_cold) to 0.44% (ff_cold). ``tests/test_integral.py`` fails outputs of 2, 0.5, -1, 1.26 and 0.74 times the scaled integral, passes 1.24 and 0.76 times, fails missing, truncated and garbled waveforms and gains, and holds the scaled integral of a rectangular product within 0.2% of its closed form. ``nepcorr:spec:integral`` stays pending until the layout is drawn.
 
 Review of the changed plan
 --------------------------
@@ -124,7 +124,7 @@ Review of the changed plan
      - The CI bench budget was not recounted.
      - minor
      - The budget is recounted for the benches as planned.
-     - Open. The first extracted layout's CI run with the time of each step taken from its log. Not built yet, because the benches that dominate the budget are not written (``unbuilt:bench:lo_only``, ``unbuilt:bench:pulse``, ``unbuilt:bench:two_tone``).
+     - Open. The first extracted layout's CI run with the time of each step taken from its log. Not built yet, because the layout and the two-tone bench are not written (``unbuilt:cell:correlator``, ``unbuilt:bench:two_tone``). The ``pulse`` bench took about 7 s a corner on one core on the schematic.
    * - C6
      - The auto-zero switches left nine times the budgeted error on the hold capacitors.
      - serious
@@ -218,7 +218,7 @@ Simulations of the commutator
      - No commutator arrangement held the LO-only row and the peak together.
      - serious
      - Superseded. The offset is trimmed in the foreground by a current DAC.
-     - Covered for the offset by the trim. The ``lo_only`` bench on the schematic at commit 420eb41 left abs(mean +- 3 sigma) of 4.1 mV (tt), 8.1 mV (ss_cold), 3.4 mV (ss_hot), 4.8 mV (ff_cold) and 4.1 mV (ff_hot), each under the 10 mV row. The peak half is the pulse bench's (``unbuilt:bench:pulse``).
+     - Covered for the offset by the trim. The ``lo_only`` bench on the schematic at commit 420eb41 left abs(mean +- 3 sigma) of 4.1 mV (tt), 8.1 mV (ss_cold), 3.4 mV (ss_hot), 4.8 mV (ff_cold) and 4.1 mV (ff_hot), each under the 10 mV row. The peak half is the pulse bench's, and with the trim in place it misses at ss_hot (97.0 mV in ``signoff run`` at commit b074351, ``nepcorr:spec:pulse_peak*``).
 
 Review of the offset study and the sizing
 -----------------------------------------
@@ -241,7 +241,7 @@ Review of the offset study and the sizing
      - The residue was read where the operating point had already cleared the outputs, so it read about zero for any switch.
      - serious
      - The pulse bench runs on to 7.70 ns and reads the residue at 7.50 ns, 1.00 ns after RST rises in the next period.
-     - Open. The pulse bench's ``residue_mv`` and the residue fault. Not built yet: ``unbuilt:bench:pulse``, ``nepcorr:spec:residue*`` and ``unbuilt:fault:reset_switch_width``.
+     - Covered on the schematic. ``signoff run`` at commit b074351: the pulse bench reads ``residue_mv`` at 7.50 ns, worst at ss_cold (0.898 mV). The ``reset_switch_width`` fault, with the switch devices at half width, read 9.40 mV there and failed the row with one cut. The clear at 0 ns would have read 0 mV for both. ``nepcorr:spec:residue`` stays pending until the layout is drawn.
    * - R3
      - The commutator residual check compared a figure that other terms exceed.
      - serious
@@ -274,7 +274,7 @@ Simulation of the foreground trim
      - The peak at ss 85 C was only 2% over the sizing's margin of 1.4, before the DAC's capacitance and the high MiM corner.
      - serious
      - The sizing counts the DAC and the corner's MiM in the leaky peak, and makes C_int smaller.
-     - Covered by the sizing. ``make sizing`` at commit ea1b2a4: ``leaky peak, margin over 100 mV`` is worst at ss_hot (158.5 mV, 1.59). On the schematic, the pulse bench's ``peak_mv`` at ss_hot. Not built yet: ``unbuilt:bench:pulse`` and ``nepcorr:spec:pulse_peak*``.
+     - Open. ``make sizing`` at commit ea1b2a4 predicted a leaky peak of 158.5 mV at ss_hot (margin 1.59), but on the schematic ``signoff run`` at commit b074351 gave ``peak_mv`` = 97.0 mV there, under the row's 100 mV, so no margin is left. The sizing's pulse K and the CMFB's compensation capacitors take it (design review, P1 and P2). ``nepcorr:spec:pulse_peak*`` stays pending with that figure.
    * - T2
      - The trim holds only near the temperature at which it was made (1.0 to 1.3 mV/C).
      - serious
@@ -333,3 +333,87 @@ Review of the trim plan
      - serious
      - The budget assumes one LO-only window of 2 s, and the search stops once two windows read past the band at the same rail.
      - Measured on the schematic. One window took about 0.9 s on one core, and the row's 150 samples took 90 s on eight cores. In a CI run of commit eabbbcd held to two cores (``taskset``), ``make test`` took 1272 s, of which sign-off's benches took 281 s and its two faults 738 s, and the whole script 21 minutes. Open: the time on the first extracted layout.
+
+Pulse bench on the schematic
+----------------------------
+
+The ``pulse`` bench printed these figures in ``signoff run`` at commit b074351, on the schematic without mismatch, after its own trim search. The integral check's figures come from its ``post`` script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``trim_code``
+     - 521
+     - 520
+     - 521
+     - 521
+     - 521
+   * - ``peak_mv``
+     - 138.41
+     - 161.90
+     - 97.02
+     - 205.63
+     - 116.96
+   * - ``inverted_peak_mv``
+     - -137.22
+     - -161.29
+     - -96.13
+     - -204.80
+     - -116.44
+   * - ``peak_early_mv``
+     - 138.29
+     - 161.81
+     - 97.02
+     - 205.54
+     - 117.06
+   * - ``peak_late_mv``
+     - 138.54
+     - 162.01
+     - 97.03
+     - 205.71
+     - 116.86
+   * - ``held_fraction``
+     - 0.982
+     - 0.987
+     - 0.979
+     - 0.980
+     - 0.973
+   * - ``residue_mv``
+     - 0.020
+     - 0.898
+     - 0.014
+     - 0.023
+     - 0.005
+   * - ``supply_ma``
+     - 1.717
+     - 1.698
+     - 1.724
+     - 1.701
+     - 1.729
+   * - ``gain`` (V/s for each V^2)
+     - 1.187e11
+     - 1.458e11
+     - 8.721e10
+     - 1.643e11
+     - 9.345e10
+   * - ``integral_out_mv``
+     - 54.5
+     - 67.2
+     - 39.6
+     - 76.0
+     - 42.8
+   * - ``integral_error_pct``
+     - -2.83
+     - -2.42
+     - -3.83
+     - -2.07
+     - -3.05
+
+The peak misses the 100 mV row at ss_hot, and the early and late peaks miss with it. The sizing's figures to compare are in the rows for findings 6 and 8. At tt the supply is 1.717 mA against the sizing's sum of branches of 1.717 mA, and the gain is 0.77 times the sizing's small-signal K / (2 C_eff) (1.549e11). That is the same side as the pulse K of P1 in the design review, but this run does not tell whether the sizing's K or its C_eff makes the difference.
+

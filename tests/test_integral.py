@@ -128,6 +128,7 @@ def test_files_of_a_good_run(tmp_path):
     ("missing gain", {"gain_line": ""}),
     ("garbled gain", {"gain_line": "gain = 1.2e+1l"}),
     ("zero gain", {"gain_line": "gain = 0"}),
+    ("infinite gain", {"gain_line": "gain = inf"}),
     ("gain printed twice", {"gain_line": "gain = 1e11\ngain = 2e11"}),
 ])
 def test_unreadable_input_fails(kind, options, tmp_path):

@@ -3,16 +3,15 @@
 import csv
 import json
 import math
-import re
 
 import pytest
 
 from nepcorr import sizing
+from nepcorr.analysis.integral import printed
 from tests.conftest import ROOT
 
 SPEC = ROOT / "build" / "signoff" / "nepcorr" / "spec"
 SIZING = ROOT / "build" / "sizing.json"
-PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
 class FigureError(ValueError):
@@ -42,20 +41,6 @@ def row_values(text: str, row: str) -> dict[str, float]:
     return values
 
 
-def printed(log: str, name: str) -> float:
-    """A figure that the bench printed once in its log."""
-    found = [value for key, value in PRINTED.findall(log) if key == name]
-    if len(found) != 1:
-        raise FigureError(f"the log prints {name} {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError as error:
-        raise FigureError(f"{name} is printed as {found[0]!r}") from error
-    if not math.isfinite(value):
-        raise FigureError(f"{name} is {found[0]}")
-    return value
-
-
 # Readers on written inputs
 
 GOOD_CSV = "row,where,value,unit,netlist\npulse_peak,tt,138.4,mV,schematic\npulse_peak,ss_hot,97.0,mV,schematic\n"
@@ -77,18 +62,6 @@ def test_row_values_of_a_bad_file(text, reason):
     print(f"reading values.csv with {reason}")
     with pytest.raises(FigureError):
         row_values(text, "pulse_peak")
-
-
-@pytest.mark.parametrize("log, reason", [
-    ("peak_mv = 1\n", "no gain"),
-    ("gain = 1e11\ngain = 2e11\n", "the gain twice"),
-    ("gain = 1e1l\n", "a garbled gain"),
-    ("gain = inf\n", "an infinite gain"),
-])
-def test_printed_figure_of_a_bad_log(log, reason):
-    print(f"reading a log with {reason}")
-    with pytest.raises(FigureError):
-        printed(log, "gain")
 
 
 # Comparisons after sign-off

@@ -18,7 +18,7 @@ FILES = ("integral_plus.txt", "integral_minus.txt")
 START_S = 1.25e-9
 READ_S = 6.0e-9
 LEAST_POINTS = 100
-GAIN = re.compile(r"^gain = (\S+)\s*$", re.MULTILINE)
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
 class IntegralError(ValueError):
@@ -57,17 +57,25 @@ def read_waveform(path: str | Path) -> dict[str, np.ndarray]:
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
+def printed(log: str, name: str) -> float:
+    """A figure that a run printed exactly once as "name = number"."""
+    found = [value for key, value in PRINTED.findall(log) if key == name]
+    if len(found) != 1:
+        raise IntegralError(f"the run printed {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise IntegralError(f"{name} is printed as {found[0]!r}") from error
+    if not math.isfinite(value):
+        raise IntegralError(f"{name} is {found[0]}")
+    return value
+
+
 def read_gain(log: str) -> float:
     """The gain that the deck printed, in V/s for each V^2 of input product."""
-    found = GAIN.findall(log)
-    if len(found) != 1:
-        raise IntegralError(f"the run printed the gain {len(found)} times, not once")
-    try:
-        gain = float(found[0])
-    except ValueError as error:
-        raise IntegralError(f"the gain is printed as {found[0]!r}") from error
-    if not math.isfinite(gain) or gain == 0:
-        raise IntegralError(f"the gain is {found[0]}")
+    gain = printed(log, "gain")
+    if gain == 0:
+        raise IntegralError("the gain is 0")
     return gain
 
 
