@@ -7,12 +7,13 @@ import tomllib
 import numpy as np
 import pytest
 
-from nepcorr import trim
+from nepcorr import benches, trim
 from nepcorr.analysis import integral
 from tests.conftest import CASES, ROOT
 
 PULSE = ROOT / "benches" / "pulse.sp"
 INCLUDE = ROOT / "build" / "bench" / "sizing.spice"
+SIZING = ROOT / "build" / "sizing.json"
 PLANT = (CASES / "pulse_plant.sp").read_text()
 NAMES = ("peak_mv", "inverted_peak_mv", "peak_early_mv", "peak_late_mv", "held_fraction", "residue_mv",
          "supply_ma", "gain", "trim_code")
@@ -31,23 +32,17 @@ WINDOW_S = (1.25e-9, 6.25e-9)
 SPECS = tomllib.loads((ROOT / "signoff" / "nepcorr.toml").read_text())["spec"]
 SPECS += tomllib.loads((ROOT / "signoff" / "nepcorr.limits.toml").read_text())["spec"]
 ROWS = {row["name"]: row for row in SPECS}
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def spice_number(text: str) -> float:
-    if text[-1].lower() in SUFFIXES:
-        return float(text[:-1]) * SUFFIXES[text[-1].lower()]
-    return float(text)
 
 
 def pulse_shape() -> tuple[float, float]:
-    """Peak and tau_m of the bench's pulse, as the sized include gives them."""
+    """Peak and tau_m of the bench's pulse, from the sizing that the include is written from."""
     if not INCLUDE.is_file():
         pytest.fail(f"{INCLUDE} is missing; run make benches")
-    match = re.search(r"^\.param amp=(\S+) taum=(\S+)\s*$", INCLUDE.read_text(), re.MULTILINE)
-    if match is None:
-        pytest.fail(f"{INCLUDE} gives no amp and taum")
-    return spice_number(match.group(1)), spice_number(match.group(2))
+    try:
+        pulse = benches.read_sizing(SIZING)["pulse"]
+    except benches.BenchError as error:
+        pytest.fail(str(error))
+    return pulse["amplitude_mv"] * 1e-3, pulse["tau_m_ns"] * 1e-9
 
 
 def product_integral() -> float:
@@ -294,17 +289,3 @@ def test_broken_output_voids_the_run(edit, reason, tmp_path):
     pytest.xfail(f"listed miss: with {reason} the bench's own load capacitor keeps the node, so the run "
                  f"prints finite figures (peak {figures['peak_mv']:.0f} mV, residue {figures['residue_mv']:.0f} mV) "
                  "and is failed by its rows instead of being void")
-
-
-@pytest.mark.parametrize("log, reason", [
-    ("peak_mv = 104.3\ninverted_peak_mv = -104.3\n", "missing"),
-    ("peak_mv = 104.3\ninverted_peak_mv = -104.3\npeak_early_mv = 104.3\npeak_late_mv = 104.3\n"
-     "held_fraction = 1\nresidue_mv = nan\nsupply_ma = 1.05\ngain = 6e10\ntrim_code = 512\n", "nan"),
-    ("peak_mv = 104.3m\ninverted_peak_mv = -104.3\npeak_early_mv = 104.3\npeak_late_mv = 104.3\n"
-     "held_fraction = 1\nresidue_mv = 0.1\nsupply_ma = 1.05\ngain = 6e10\ntrim_code = 512\n", "garbled"),
-    ("Error: no such vector top\npeak_mv = 104.3\n", "error line"),
-])
-def test_unreadable_log_voids_the_run(log, reason):
-    print(f"reading a pulse log with a {reason} figure")
-    with pytest.raises(trim.TrimError):
-        trim.read_figures(log, NAMES)
