@@ -86,6 +86,22 @@ let margin = abs(@m.xdut.xmcmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcm
 let least = least + (margin - least)*(margin lt least)
 let margin = abs(@m.xdut.xmpmb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpmb.msky130_fd_pr__pfet_01v8[vdsat])
 let least = least + (margin - least)*(margin lt least)
+let margin = abs(@m.xdut.xmfs1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmfs1.msky130_fd_pr__nfet_01v8[vdsat])
+let least = least + (margin - least)*(margin lt least)
+let margin = abs(@m.xdut.xmfs2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmfs2.msky130_fd_pr__nfet_01v8[vdsat])
+let least = least + (margin - least)*(margin lt least)
+let margin = abs(@m.xdut.xmfr1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmfr1.msky130_fd_pr__nfet_01v8[vdsat])
+let least = least + (margin - least)*(margin lt least)
+let margin = abs(@m.xdut.xmfr2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmfr2.msky130_fd_pr__nfet_01v8[vdsat])
+let least = least + (margin - least)*(margin lt least)
+let margin = abs(@m.xdut.xmft.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmft.msky130_fd_pr__nfet_01v8[vdsat])
+let least = least + (margin - least)*(margin lt least)
+let margin = abs(@m.xdut.xmpf2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpf2.msky130_fd_pr__pfet_01v8[vdsat])
+let least = least + (margin - least)*(margin lt least)
+let margin = abs(@m.xdut.xmnsa.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnsa.msky130_fd_pr__nfet_01v8[vdsat])
+let least = least + (margin - least)*(margin lt least)
+let margin = abs(@m.xdut.xmnsb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnsb.msky130_fd_pr__nfet_01v8[vdsat])
+let least = least + (margin - least)*(margin lt least)
 let margin = abs(@m.xdut.xmpbcm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpbcm.msky130_fd_pr__pfet_01v8[vdsat])
 let least = least + (margin - least)*(margin lt least)
 let margin = abs(@m.xdut.xmnbleed.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnbleed.msky130_fd_pr__nfet_01v8[vdsat])
@@ -151,6 +167,12 @@ let margin = v(xdut.nfine)
 let margin = margin + ({vdd} - 2*margin)*(margin gt {vdd}/2)
 let nearest = nearest + (margin - nearest)*(margin lt nearest)
 let margin = v(xdut.cma)
+let margin = margin + ({vdd} - 2*margin)*(margin gt {vdd}/2)
+let nearest = nearest + (margin - nearest)*(margin lt nearest)
+let margin = v(xdut.cf)
+let margin = margin + ({vdd} - 2*margin)*(margin gt {vdd}/2)
+let nearest = nearest + (margin - nearest)*(margin lt nearest)
+let margin = v(xdut.nf)
 let margin = margin + ({vdd} - 2*margin)*(margin gt {vdd}/2)
 let nearest = nearest + (margin - nearest)*(margin lt nearest)
 let bias_margin_mv = nearest*1000

@@ -77,11 +77,13 @@ repeat 4
     break
   end
 
-  * Step by the sized gain, or by the secant of the last two windows where it is trusted
+  * Step by the sized gain, or by the secant of the last two windows where it is trusted. A secant under 0.7
+  * times the gain is taken across a coarse carry, but a steep one is the fine DAC's own scale, which varies
+  * by a quarter for each sigma of mismatch.
   let slope = gain
   if (before ge 0) & (abs(now - before) ge 20)
     let secant = (end - before_end)/(now - before)
-    if (secant ge 0.7*gain) & (secant le 1.4*gain)
+    if (secant ge 0.7*gain) & (secant le 2*gain)
       let slope = secant
     end
   end

@@ -11,7 +11,7 @@ PORTS = ["VDD", "VSS", "RFP", "RFN", "LOP", "LON", "OUTP", "OUTN", "RST", "RSTB"
     [f"TRIM{bit}" for bit in range(10)] + ["IBIAS", "VCM"]
 
 # Bias nodes whose distance from either rail the sizing reports
-BIAS_NODES = ["IBIAS", "PBLEED", "G", "VCASP", "VCASN", "VBCM", "VDACC", "VDACF", "NFINE", "CMA"]
+BIAS_NODES = ["IBIAS", "PBLEED", "G", "VCASP", "VCASN", "VBCM", "VDACC", "VDACF", "NFINE", "CMA", "CF", "NF"]
 
 BITS = 10
 
@@ -95,7 +95,7 @@ class Design:
     vcasn_w: float = 8.0
     vcasn_l: float = 0.5
     vcasn_slave_fingers: int = 1
-    # CMFB
+    # CMFB, slow loop: triode pairs into G through a PMOS mirror of diode_fingers to mirror_fingers
     triode_w: float = 1.0
     triode_l: float = 2.0
     cmfb_ratio: int = 3
@@ -104,11 +104,20 @@ class Design:
     cmfb_n_l: float = 0.5
     cmfb_p_w: float = 12.5
     cmfb_p_l: float = 0.5
+    cmfb_diode_fingers: int = 1
+    cmfb_mirror_fingers: int = 1
     cmfb_master_w: float = 12.0
     cmfb_master_fingers: int = 2
     replica_slave_fingers: int = 1
-    comp_w: float = 1.6
-    comp_l: float = 1.6
+    # CMFB, fast loop: a pair against VCM whose sensed current sinks from the quad sources
+    fast_pair_w: float = 1.0
+    fast_pair_l: float = 0.3
+    fast_tail_fingers: int = 2
+    fast_diode_w: float = 4.0
+    fast_diode_l: float = 0.3
+    fast_sink_w: float = 1.2
+    fast_sink_l: float = 0.3
+    fast_sink_ratio: float = 1.75
     # Integrating capacitor, two anti-parallel halves
     cint_w: float = 2.7
     cint_l: float = 2.7
@@ -209,8 +218,9 @@ def devices(design: Design) -> list[Device]:
     out.append(_pmos("MBCASP", "bias branches", "VCASP", "VCASP", "VDD", d.vcasp_w, d.vcasp_l, d.vcasp_fingers))
     out.append(_pmos("MBCASN", "bias branches", "VCASN", "VSS", "VDD", d.vcasn_w, d.vcasn_l))
 
-    # CMFB: at balance the sensed pair carries `sense` times the replica's current, the VCM pair `ratio`
-    # times it, and G's diode takes the difference
+    # CMFB slow loop: at balance the sensed pair carries `sense` times the replica's current and the VCM pair
+    # `ratio` times it. The PMOS mirror copies a share of the sensed current into G, and G's diode takes the rest
+    # of the VCM pair's current.
     ratio, sense = d.cmfb_ratio, d.cmfb_sense
     out.append(_nmos("MTRP", "CMFB", "SA", "OUTP", "VSS", d.triode_w * sense, d.triode_l, sense))
     out.append(_nmos("MTRN", "CMFB", "SA", "OUTN", "VSS", d.triode_w * sense, d.triode_l, sense))
@@ -218,9 +228,26 @@ def devices(design: Design) -> list[Device]:
     out.append(_nmos("MTRC2", "CMFB", "SB", "VCM", "VSS", d.triode_w * ratio, d.triode_l, ratio))
     out.append(_nmos("MCMA", "CMFB", "CMA", "VBCM", "SA", d.cmfb_n_w * sense, d.cmfb_n_l, sense))
     out.append(_nmos("MCMB", "CMFB", "G", "VBCM", "SB", d.cmfb_n_w * ratio, d.cmfb_n_l, ratio))
-    out.append(_pmos("MPMA", "CMFB", "CMA", "CMA", "VDD", d.cmfb_p_w * sense, d.cmfb_p_l, sense))
-    out.append(_pmos("MPMB", "CMFB", "G", "CMA", "VDD", d.cmfb_p_w * sense, d.cmfb_p_l, sense))
+    out.append(_pmos("MPMA", "CMFB", "CMA", "CMA", "VDD", d.cmfb_p_w * d.cmfb_diode_fingers, d.cmfb_p_l,
+                     d.cmfb_diode_fingers))
+    out.append(_pmos("MPMB", "CMFB", "G", "CMA", "VDD", d.cmfb_p_w * d.cmfb_mirror_fingers, d.cmfb_p_l,
+                     d.cmfb_mirror_fingers))
     out.append(_pmos("MPMG", "CMFB", "G", "G", "VDD", d.cmfb_master_w, d.load_l, d.cmfb_master_fingers))
+
+    # CMFB fast loop: the pair's sensed half feeds a PMOS and an NMOS mirror that sink from both quad sources.
+    # A quad pair splits its source current evenly between the outputs, so the sinks move the common mode only.
+    pw, pl = d.fast_pair_w, d.fast_pair_l
+    out.append(_nmos("MFS1", "CMFB", "CF", "OUTP", "FS", pw, pl))
+    out.append(_nmos("MFS2", "CMFB", "CF", "OUTN", "FS", pw, pl))
+    out.append(_nmos("MFR1", "CMFB", "VDD", "VCM", "FS", pw, pl))
+    out.append(_nmos("MFR2", "CMFB", "VDD", "VCM", "FS", pw, pl))
+    out.append(_nmos("MFT", "CMFB", "FS", "IBIAS", "VSS", fw * d.fast_tail_fingers, fl, d.fast_tail_fingers))
+    out.append(_pmos("MPF1", "CMFB", "CF", "CF", "VDD", d.fast_diode_w, d.fast_diode_l))
+    out.append(_pmos("MPF2", "CMFB", "NF", "CF", "VDD", d.fast_diode_w, d.fast_diode_l))
+    out.append(_nmos("MNF", "CMFB", "NF", "NF", "VSS", d.fast_sink_w, d.fast_sink_l))
+    sink_w = round(d.fast_sink_w * d.fast_sink_ratio, 2)
+    out.append(_nmos("MNSA", "CMFB", "XA", "NF", "VSS", sink_w, d.fast_sink_l))
+    out.append(_nmos("MNSB", "CMFB", "XB", "NF", "VSS", sink_w, d.fast_sink_l))
 
     # Replica of the sensed branch sets VBCM, fed from the bleed mirror
     rf = d.replica_slave_fingers
@@ -268,14 +295,13 @@ def devices(design: Design) -> list[Device]:
 
 
 def capacitors(design: Design) -> list[Capacitor]:
-    """C_int as anti-parallel halves, and the CMFB's compensation capacitors."""
+    """C_int as anti-parallel halves. Nothing else hangs from the outputs, because the CMFB's loops are
+    compensated on nodes that carry the common mode only."""
     d = design
     caps = []
     for unit in range(d.cint_units):
         top, bottom = ("OUTP", "OUTN") if unit % 2 == 0 else ("OUTN", "OUTP")
         caps.append(Capacitor(f"CINT{unit}", "integrating capacitor", top, bottom, d.cint_w, d.cint_l))
-    caps.append(Capacitor("CCP", "CMFB", "G", "OUTP", d.comp_w, d.comp_l))
-    caps.append(Capacitor("CCN", "CMFB", "G", "OUTN", d.comp_w, d.comp_l))
     return caps
 
 

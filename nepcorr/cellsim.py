@@ -27,8 +27,9 @@ PRINTED = re.compile(r"^\s*(\S+)\s+=\s+([-+0-9.eE]+|[-+]?nan|[-+]?inf)(\s+(at|fr
 
 # Devices held in saturation, whose VDS - VDSAT the headroom counts
 SATURATED = ["MTAIL", "MRFP", "MRFN", "MBA", "MBAC", "MBB", "MBBC", "MQ1", "MQ2", "MQ3", "MQ4", "MCNP", "MCNN",
-             "MLP", "MLN", "MCPP", "MCPN", "MCMA", "MCMB", "MPMB", "MPBCM", "MNBLEED", "MNCASP",
-             "MNCASN", "MNDACC", "MNDACF"] + [f"MDAC{bit}" for bit in range(cell.BITS)]
+             "MLP", "MLN", "MCPP", "MCPN", "MCMA", "MCMB", "MPMB", "MFS1", "MFS2", "MFR1", "MFR2", "MFT", "MPF2",
+             "MNSA", "MNSB", "MPBCM", "MNBLEED", "MNCASP", "MNCASN", "MNDACC", "MNDACF"] + \
+    [f"MDAC{bit}" for bit in range(cell.BITS)]
 
 # Device groups of the headroom lines
 HEADROOM_GROUPS = {
@@ -122,7 +123,7 @@ def op_deck(design: cell.Design, corner: str, code: int = 512, reset: bool = Tru
         text += "VHOLDP OUTP VCM 0\nVHOLDN OUTN VCM 0\n"
     text += cell.instance() + "\n.control\nop\n"
     nodes = ["OUTP", "OUTN"] + [f"xdut.{node}" for node in
-                                 ["TAIL", "XA", "XB", "DP", "DN", "YP", "YN", "SA", "SB", "SR"] + cell.BIAS_NODES
+                                 ["TAIL", "XA", "XB", "DP", "DN", "YP", "YN", "SA", "SB", "SR", "FS"] + cell.BIAS_NODES
                                  if node != "IBIAS"] + ["IBIAS"]
     for node in nodes:
         text += f"print v({node})\n"
@@ -334,10 +335,16 @@ def cm_step_deck(design: cell.Design, corner: str, step: float = 5e-6) -> str:
     text += "let cm = (v(OUTP) + v(OUTN))/2\n"
     text += "meas tran start find cm at=2.9n\nmeas tran top max cm from=3n to=28n\nmeas tran bottom min cm from=3n to=28n\n"
     text += "meas tran final avg cm from=25n to=28n\nmeas tran mid avg cm from=15n to=18n\n"
+    for index, time in enumerate(CM_STEP_TIMES):
+        text += f"meas tran at{index} find cm at={time:g}\n"
     return text + ".endc\n.end\n"
 
 
-def cm_step(design: cell.Design, corner: str, folder: Path, step: float = 5e-6) -> dict[str, float]:
+# Times after which the step's waveform is reported, the step starting at 3 ns
+CM_STEP_TIMES = [3.25e-9, 3.5e-9, 3.75e-9, 4e-9, 4.5e-9, 5e-9, 6e-9, 8e-9, 12e-9, 20e-9, 27e-9]
+
+
+def cm_step(design: cell.Design, corner: str, folder: Path, step: float = 5e-6) -> dict:
     values = run(cm_step_deck(design, corner, step), folder, f"common-mode step at {corner}")
     where = f"common-mode step at {corner} in {folder}"
     start, top, bottom = (need(values, name, where) for name in ("start", "top", "bottom"))
@@ -345,5 +352,81 @@ def cm_step(design: cell.Design, corner: str, folder: Path, step: float = 5e-6) 
     rise = final - start
     if rise <= 0:
         raise CellError(f"{where}: a positive current step moved the common mode by {rise * 1e3:.2f} mV")
+    samples = [[time * 1e9, (need(values, f"at{index}", where) - start) * 1e3]
+               for index, time in enumerate(CM_STEP_TIMES)]
     return {"shift_mv": rise * 1e3, "overshoot": (top - final) / rise, "undershoot": max(start - bottom, 0.0) / rise,
-            "drift_mv": abs(final - mid) * 1e3, "step_ua": step * 1e6}
+            "drift_mv": abs(final - mid) * 1e3, "step_ua": step * 1e6, "samples_ns_mv": samples}
+
+
+# Pulse transient
+
+def pulse_deck(design: cell.Design, corner: str, hold: float, amplitude: float, tau_m: float, centre: float,
+               end: float) -> str:
+    """The synchronized pulses of the pulse bench with both outputs held at `hold`, once with RF and once with
+    RF inverted; each run writes the held outputs' difference current."""
+    if not 0 < hold < VDD:
+        raise CellError(f"the outputs can't be held at {hold:g} V")
+    check_code(512)
+    shape = ("(1 - 4*pi*((time - {centre})/{width})^2)*exp(-2*pi*((time - {centre})/{width})^2)")
+    text = "sizing pulse transient\n" + header(corner) + cell.subcircuit(design)
+    text += f".param rf_sign=1 height={amplitude:g} width={tau_m:g} centre={centre:g}\n"
+    text += f"BRFP RFP 0 V={RF_CM:g} + {{rf_sign*height/2}}*{shape}\n"
+    text += f"BRFN RFN 0 V={RF_CM:g} - {{rf_sign*height/2}}*{shape}\n"
+    text += f"BLOP LOP 0 V={LO_CM:g} + {{height/2}}*{shape}\n"
+    text += f"BLON LON 0 V={LO_CM:g} - {{height/2}}*{shape}\n"
+    lines = [line for line in sources(design, 512, reset=False).splitlines()
+             if not line.startswith(("VRFP", "VRFN", "VLOP", "VLON"))]
+    text += "\n".join(lines) + "\n"
+    text += f"VHOLDP OUTP 0 {hold:g}\nVHOLDN OUTN 0 {hold:g}\n" + cell.instance() + "\n.control\n"
+    text += "set wr_singlescale\n"
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        text += f"alterparam rf_sign = {sign}\nreset\ntran 5p {end:g}\nlet difference = i(VHOLDP) - i(VHOLDN)\n"
+        text += f"wrdata pulse_{name}.txt difference\ndestroy all\n"
+    text += "echo pulse = 1\n"
+    return text + ".endc\n.end\n"
+
+
+def pulse_current(design: cell.Design, corner: str, folder: Path, hold: float, amplitude: float, tau_m: float,
+                  centre: float, end: float) -> dict:
+    """The differential output current I(DN) - I(DP) of the pulse, as half the difference of the runs with RF and
+    with RF inverted, so the DC offset current drops out."""
+    values = run(pulse_deck(design, corner, hold, amplitude, tau_m, centre, end), folder,
+                 f"pulse transient at {corner}")
+    need(values, "pulse", f"pulse transient at {corner}")
+    plus = read_columns(folder / "pulse_plus.txt", 2)
+    minus = read_columns(folder / "pulse_minus.txt", 2)
+    t = plus[:, 0]
+    if len(t) < 100 or not np.all(np.diff(t) > 0) or minus[0, 0] > t[0] or minus[-1, 0] < t[-1]:
+        raise CellError(f"pulse transient at {corner} in {folder} wrote no usable time axis")
+    current = (plus[:, 1] - np.interp(t, minus[:, 0], minus[:, 1])) / 2
+    return {"t": t.tolist(), "current": current.tolist(), "hold_v": hold}
+
+
+# DC multiplier gain
+
+def dc_gain_deck(design: cell.Design, corner: str, hold: float, step: float) -> str:
+    """The cell with DC inputs of +-step on RF and LO in the four pairings, outputs held at `hold`."""
+    if not 0 < hold < VDD:
+        raise CellError(f"the outputs can't be held at {hold:g} V")
+    if not 0 < step < 0.05:
+        raise CellError(f"a DC step of {step:g} V is not a small signal")
+    text = "sizing DC multiplier gain\n" + header(corner) + cell.subcircuit(design)
+    lines = [line for line in sources(design, 512, reset=False).splitlines()
+             if not line.startswith(("VRFP", "VRFN", "VLOP", "VLON"))]
+    text += "\n".join(lines) + "\n"
+    text += ".param rf_in=0 lo_in=0\n"
+    text += (f"VRFP RFP 0 {{{RF_CM:g} + rf_in/2}}\nVRFN RFN 0 {{{RF_CM:g} - rf_in/2}}\n"
+             f"VLOP LOP 0 {{{LO_CM:g} + lo_in/2}}\nVLON LON 0 {{{LO_CM:g} - lo_in/2}}\n")
+    text += f"VHOLDP OUTP 0 {hold:g}\nVHOLDN OUTN 0 {hold:g}\n" + cell.instance() + "\n.control\n"
+    for index, (rf_sign, lo_sign) in enumerate(((1, 1), (1, -1), (-1, 1), (-1, -1))):
+        text += (f"alterparam rf_in = {rf_sign * step:g}\nalterparam lo_in = {lo_sign * step:g}\nreset\nop\n"
+                 f"let held{index} = i(VHOLDP) - i(VHOLDN)\nprint held{index}\n")
+    return text + ".endc\n.end\n"
+
+
+def dc_gain(design: cell.Design, corner: str, folder: Path, hold: float, step: float = 0.005) -> float:
+    """d2 (I(DN) - I(DP)) / (d v_rf d v_lo) of the whole cell at DC, from four operating points."""
+    values = run(dc_gain_deck(design, corner, hold, step), folder, f"DC multiplier gain at {corner}")
+    where = f"DC multiplier gain at {corner} in {folder}"
+    held = [need(values, f"held{index}", where) for index in range(4)]
+    return (held[0] - held[1] - held[2] + held[3]) / (4 * step * step)

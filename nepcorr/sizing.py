@@ -47,15 +47,20 @@ LIMITS = {
     "dac_area_um2": 300.0,
     "dac_g_o_share": 0.10,
     "dac_c_eff_share": 0.03,
+    "overshoot_low": 0.15,
+    "overshoot_high": 0.30,
 }
 
 # Operating point of the plan
 TAIL_CURRENT = 1.4e-3
 QUAD_CURRENT = 125e-6
 QUAD_VDS = 0.22
-LOAD_VSD = 0.35
+LOAD_VSD = 0.335
 VCASN_TARGET = 1.675
 FINGER_CURRENT = 25e-6
+
+# Length of the fast CMFB loop's mirrors
+FAST_MIRROR_L = 0.15
 
 # Smallest MiM unit that the mim_array primitive draws
 CINT_SIDE_MIN = 2.0
@@ -100,9 +105,9 @@ def split(width: float, finger: float = 5.0) -> int:
 
 # Sizes from the tables at tt
 
-def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.689e-6, switch_pw: float = 13.5,
-           cint_side: float = 2.29, tail_fingers: int = 61, bleed_slave_scale: float = 1.037,
-           comp_side: float = 6.08, quad_gm_id: float = 15.0, pcas_gm_id: float = 12.0) -> cell.Design:
+def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.559e-6, switch_pw: float = 13.5,
+           cint_side: float = 2.79, tail_fingers: int = 61, bleed_slave_scale: float = 1.024,
+           fast_sink_ratio: float = 2.639, quad_gm_id: float = 15.0, pcas_gm_id: float = 12.0) -> cell.Design:
     """Every size of the cell from the plan's currents and the tt tables."""
     nfet, pfet = tables("tt")
     design = cell.Design()
@@ -122,8 +127,18 @@ def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.689e-6, switch_
     rf_w = grid(rf_w, 0.05)
     rf_fingers = split(rf_w)
 
-    # Bleeds take all but the quad current: 23 fingers a side against 28 of tail
-    bleed_out = 23
+    # Fast CMFB loop: a 50 uA pair whose sensed half sinks fast_sink_ratio times its current from each quad
+    # source, at gm/ID 10 in the pair and 8 in the mirrors
+    fast_tail_fingers = 2
+    sensed = fast_tail_fingers * FINGER_CURRENT / 2
+    fast_pair_w, _ = width_at_gm_id(nfet, sensed / 2, 0.3, 10.0, 0.3, 0.35)
+    fast_diode_w, _ = width_at_gm_id(pfet, sensed, FAST_MIRROR_L, 8.0, 1.0)
+    fast_sink_w, _ = width_at_gm_id(nfet, sensed, FAST_MIRROR_L, 8.0, 0.8)
+    sink = sensed * fast_sink_ratio
+    notes["fast"] = f"fast CMFB sinks {sink * 1e6:.1f} uA from each quad source at balance"
+
+    # Bleeds take all but the quad current, and also carry the fast loop's sinks: 25 uA fingers against 28 of tail
+    bleed_out = 23 + round(sink / FINGER_CURRENT)
     quad_pair = QUAD_CURRENT
     bleed_w, _ = width_at_gm_id(pfet, FINGER_CURRENT, 0.5, 5.0, 0.5)
     bleed_w = grid(bleed_w)
@@ -161,15 +176,17 @@ def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.689e-6, switch_
     vcasp_w = grid(width_for(pfet, FINGER_CURRENT, 0.5, cellsim.VDD - vcasp_target, cellsim.VDD - vcasp_target))
     notes["vcasp"] = f"VCASP target {vcasp_target:.3f} V"
 
-    # CMFB: replica branch of 25 uA with the triode pair at 0.2 V
-    triode_w = grid(width_for(nfet, FINGER_CURRENT / 2, 2.0, cellsim.VCM, 0.2) , 0.05)
-    cmfb_n_w, _ = width_at_gm_id(nfet, FINGER_CURRENT, 0.5, 12.0, 0.45, 0.2)
-    cmfb_p_w, _ = width_at_gm_id(pfet, FINGER_CURRENT, 0.5, 10.0, 1.0)
+    # Slow CMFB loop: one triode finger in each sensed device at about 0.08 V, and a 4 to 1 PMOS mirror into G,
+    # so that the fast loop sets the step response
+    triode_w = max(grid(width_for(nfet, FINGER_CURRENT / 2, 0.3, cellsim.VCM, 0.08), 0.01), 0.43)
+    cmfb_n_w, _ = width_at_gm_id(nfet, FINGER_CURRENT, 0.5, 12.0, 0.45, 0.1)
+    sense, ratio, diode_fingers, mirror_fingers = 1, 1, 4, 1
+    cmfb_p_w, _ = width_at_gm_id(pfet, FINGER_CURRENT * sense / diode_fingers, 0.5, 10.0, 1.0)
 
-    # G's diode copies the loads' VSG at the difference current
-    gate_current = FINGER_CURRENT * (design.cmfb_ratio - design.cmfb_sense)
+    # G's diode copies the loads' VSG at the VCM pair's current less the mirrored share
+    gate_current = FINGER_CURRENT * (ratio - sense * mirror_fingers / diode_fingers)
     master_w = grid(width_for(pfet, gate_current, 0.5, load_vsg, load_vsg), 0.04)
-    notes["cmfb"] = f"loads' VSG {load_vsg:.3f} V, copied by G's diode at {gate_current * 1e6:.1f} uA"
+    notes["cmfb"] = f"loads' VSG {load_vsg:.3f} V, copied by G's diode at {gate_current * 1e6:.2f} uA"
 
     # Trim DAC: coarse master of 4 units at the coarse current, fed from IBIAS
     dac_w, dac_l = 3.0, 1.0
@@ -186,8 +203,11 @@ def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.689e-6, switch_
         bleed_out=bleed_out, bleed_cascode_w=bleed_w, bleed_cascode_l=0.3, ncas_w=ncas_w, ncas_l=0.3,
         ncas_fingers=split(ncas_w), load_w=load_w, load_l=0.5, load_fingers=split(load_w, 8.0), pcas_w=pcas_w,
         pcas_l=0.3, pcas_fingers=split(pcas_w), vcasp_w=vcasp_w, vcasp_l=0.5, vcasn_w=vcasn_w, vcasn_l=0.5,
-        triode_w=triode_w, triode_l=2.0, cmfb_n_w=grid(cmfb_n_w), cmfb_n_l=0.5, cmfb_p_w=grid(cmfb_p_w),
-        cmfb_p_l=0.5, comp_w=comp_side, comp_l=comp_side, cmfb_master_w=master_w, cmfb_master_fingers=split(master_w, 8.0), cint_w=cint_side,
+        triode_w=triode_w, triode_l=0.3, cmfb_ratio=ratio, cmfb_sense=sense, cmfb_n_w=grid(cmfb_n_w), cmfb_n_l=0.5,
+        cmfb_p_w=grid(cmfb_p_w), cmfb_p_l=0.5, cmfb_diode_fingers=diode_fingers, cmfb_mirror_fingers=mirror_fingers,
+        cmfb_master_w=master_w, cmfb_master_fingers=split(master_w, 8.0), fast_pair_w=grid(fast_pair_w),
+        fast_pair_l=0.3, fast_tail_fingers=fast_tail_fingers, fast_diode_w=grid(fast_diode_w), fast_diode_l=FAST_MIRROR_L,
+        fast_sink_w=grid(fast_sink_w), fast_sink_l=FAST_MIRROR_L, fast_sink_ratio=fast_sink_ratio, cint_w=cint_side,
         cint_l=cint_side, switch_pw=switch_pw, switch_nw=2.0, switch_l=0.15, switch_fingers=2, dac_w=dac_w,
         dac_l=dac_l, bleed_slave_scale=bleed_slave_scale, dac_coarse_slave_w=coarse_slave_w, dac_coarse_slave_l=0.5, fine_diode_w=fine_diode_w,
         fine_diode_units=fine_diode_units, fine_diode_l=2.0, dac_fine_slave_w=0.42, dac_fine_slave_l=2.0, notes=notes)
@@ -343,6 +363,10 @@ def run_job(design: cell.Design, job: Job):
         return cellsim.switch_resistance(design, job.corner, folder)
     if job.kind == "cm":
         return cellsim.cm_step(design, job.corner, folder)
+    if job.kind == "pulse":
+        return cellsim.pulse_current(design, job.corner, folder, **job.options)
+    if job.kind == "dc_gain":
+        return cellsim.dc_gain(design, job.corner, folder, **job.options)
     raise SizingError(f"unknown run {job.kind}")
 
 
@@ -384,6 +408,20 @@ def simulate(design: cell.Design, folder: Path, workers: int, seeds: int = 0) ->
         point = raw[corner]["op"]
         raw[corner]["transfer"] = cellsim.transfer(design, corner, point, folder / corner / "transfer")
         raw[corner]["dac"] = cellsim.dac_currents(design, corner, point, folder / corner / "dac")
+
+    # Pulse transients, with the outputs held at the corner's own common mode, because the fast CMFB loop moves
+    # the quad current with the outputs' common mode
+    choice = pulse.choose_tau_m()
+    jobs = []
+    for corner in CORNERS:
+        nodes = raw[corner]["op"]["nodes"]
+        hold = (nodes["OUTP"] + nodes["OUTN"]) / 2
+        jobs.append(Job("pulse", corner, str(folder / corner / "pulse"),
+                        {"hold": hold, "amplitude": pulse.amplitude_for_pp(VPP), "tau_m": choice.tau_m,
+                         "centre": CENTRE, "end": WINDOW_END}))
+        jobs.append(Job("dc_gain", corner, str(folder / corner / "dc_gain"), {"hold": hold}))
+    for job, result in zip(jobs, run_all(design, jobs, workers)):
+        raw[job.corner][job.kind] = result
     return raw
 
 
@@ -401,6 +439,7 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     bleed = devices["MBA"]["id"]
     quad_side = devices["MQ1"]["id"] + devices["MQ2"]["id"]
     figures["tail_ua"] = devices["MTAIL"]["id"] * 1e6
+    figures["fast_sink_ua"] = devices["MNSA"]["id"] * 1e6
     figures["bleed_ua"] = bleed * 1e6
     figures["quad_side_ua"] = quad_side * 1e6
     figures["tail_rf_cm_ua"] = [raw[name]["devices"]["MTAIL"]["id"] * 1e6 for name in ("op_low", "op_high")]
@@ -438,18 +477,26 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     figures["quad_source_v"] = nodes["XA"]
     figures["cm_step"] = raw["cm"]
 
-    # Multiplier gain for the pulse and at small signal
-    gain = pulse_gain(raw["transfer"], bleed, choice.tau_m)
-    k = gain["k"]
+    # Multiplier gain for the pulse from the held transient, and from the DC transfers for comparison
+    transient = raw["pulse"]
+    t_pulse = np.array(transient["t"])
+    current_pulse = np.array(transient["current"])
+    inside = (t_pulse > WINDOW_START) & (t_pulse < WINDOW_END)
+    t = np.concatenate([[WINDOW_START], t_pulse[inside], [WINDOW_END]])
+    current = np.concatenate([[0.0], current_pulse[inside], [0.0]])
     integral = pulse.correlation_integral(VPP, choice.tau_m)
-    figures["k_pulse_ma_v2"] = k * 1e3
+    k = np.trapezoid(current, t) / integral
+    if not k > 0:
+        raise SizingError(f"{corner}: the pulse transient gave a gain of {k:g} A/V2, which must be positive")
+    figures["k_transient_ma_v2"] = k * 1e3
+    figures["k_pulse_ma_v2"] = pulse_gain(raw["transfer"], bleed, choice.tau_m)["k"] * 1e3
     figures["k_small_ma_v2"] = small_signal_gain(raw["transfer"], bleed) * 1e3
+    figures["k_dc_ma_v2"] = raw["dc_gain"] * 1e3
     figures["k_tables_ma_v2"] = table_gain(corner, point, design) * 1e3
+    figures["pulse_hold_v"] = transient["hold_v"]
     figures["v_ideal_mv"] = k * integral / (2 * c_eff) * 1e3
 
-    # Leaky integrator over the window with the pulse product current
-    t = np.concatenate([[WINDOW_START], gain["t"], [WINDOW_END]])
-    current = np.concatenate([[0.0], gain["current"], [0.0]])
+    # Leaky integrator over the window with the transient's current
     response = pulse.leaky_response(t, current, c_eff, tau_o)
     figures["peak_mv"] = pulse.peak(response) * 1e3
     figures["held_fraction"] = pulse.held_fraction(t, response, WINDOW_END)
@@ -526,7 +573,8 @@ def supply_parts(design: cell.Design, point: dict) -> dict[str, float]:
     """Current drawn from VDD by each part of the cell, and IBIAS."""
     parts: dict[str, float] = {}
     for device in cell.devices(design):
-        if device.kind == "pmos" and device.source == "VDD":
+        # Count the PMOS sources at VDD and the NMOS drains there (the fast CMFB pair's VCM half)
+        if (device.kind == "pmos" and device.source == "VDD") or (device.kind == "nmos" and device.drain == "VDD"):
             parts[device.part] = parts.get(device.part, 0.0) + abs(point["devices"][device.name]["id"]) * 1e6
     parts["IBIAS"] = design.ibias * 1e6
     return parts
@@ -569,6 +617,13 @@ def closes(figures: dict, design: cell.Design) -> list[str]:
         misses.append(f"residue {figures['residue_mv']:.4g} mV is over {LIMITS['residue_mv']:g} mV")
     if over(figures["supply_ma"], LIMITS["supply_ma"]):
         misses.append(f"supply {figures['supply_ma']:.4g} mA is over {LIMITS['supply_ma']:g} mA")
+    overshoot = figures["cm_step"]["overshoot"]
+    if over(overshoot, LIMITS["overshoot_high"]):
+        misses.append(f"a 5 uA common-mode step overshoots by {overshoot * 100:.3g}%, over "
+                      f"{LIMITS['overshoot_high'] * 100:g}%")
+    if under(overshoot, LIMITS["overshoot_low"]):
+        misses.append(f"a 5 uA common-mode step overshoots by {overshoot * 100:.3g}%, under "
+                      f"{LIMITS['overshoot_low'] * 100:g}%")
     if over(figures["dac_area_um2"], LIMITS["dac_area_um2"]):
         misses.append(f"DAC device area {figures['dac_area_um2']:.4g} um2 is over {LIMITS['dac_area_um2']:g} um2")
     if over(figures["dac_g_o_share"], LIMITS["dac_g_o_share"]):
@@ -598,8 +653,8 @@ def worst(figures_by_corner: dict[str, dict], key, lowest: bool = True) -> tuple
 
 # Starting point of the loop: the options that the last converged run ended with, so a run that changes nothing
 # confirms them in one pass
-START = {"fine_ratio": 1 / 14, "coarse_current": 1.689e-6, "switch_pw": 13.5, "cint_side": 2.29,
-         "tail_fingers": 61, "bleed_slave_scale": 1.037, "comp_side": 6.08}
+START = {"fine_ratio": 1 / 14, "coarse_current": 1.559e-6, "switch_pw": 13.5, "cint_side": 2.79,
+         "tail_fingers": 61, "bleed_slave_scale": 1.024, "fast_sink_ratio": 2.639}
 
 
 def size(workers: int, folder: Path = BUILD, seeds: int = SEEDS, log=print) -> dict:
@@ -628,13 +683,14 @@ def adjust(options: dict, figures: dict[str, dict], design: cell.Design) -> bool
     """Move C_int, the switch and the coarse unit once toward their budgets; False when nothing moved."""
     changed = False
 
-    # Tail and bleeds: hit I_T and the quad current at tt, because the tail's low VDS and the mirrors' own
-    # errors move the difference of two large currents
+    # Tail and bleeds: hit I_T at tt, and a bleed that leaves the quad current with the fast CMFB loop's sinks at
+    # their balance, because the tail's low VDS and the mirrors' own errors move the difference of two large
+    # currents
     typical = figures["tt"]
     tail = typical["tail_ua"] * 1e-6
     fingers = round(options["tail_fingers"] * TAIL_CURRENT / tail)
     tail_next = tail * fingers / options["tail_fingers"]
-    bleed_wanted = tail_next / 2 - QUAD_CURRENT
+    bleed_wanted = tail_next / 2 - QUAD_CURRENT + design.fast_sink_ratio * design.fast_tail_fingers * FINGER_CURRENT / 2
     scale = round(options["bleed_slave_scale"] * bleed_wanted / (typical["bleed_ua"] * 1e-6), 3)
     if fingers != options["tail_fingers"] or abs(scale - options["bleed_slave_scale"]) > 0.002:
         options["tail_fingers"], options["bleed_slave_scale"] = fingers, scale
@@ -653,13 +709,15 @@ def adjust(options: dict, figures: dict[str, dict], design: cell.Design) -> bool
             options["cint_side"] = side
             changed = True
 
-    # CMFB: size the compensation capacitors for an overshoot of 15 to 30% after a common-mode step
-    corner, overshoot = worst(figures, lambda f: f["cm_step"]["overshoot"], lowest=False)
-    if overshoot > 0.3:
-        options["comp_side"] = round(options["comp_side"] * 1.15, 2)
+    # CMFB: move the fast loop's gain until a common-mode step overshoots by 15 to 30% at every corner, and
+    # keep the highest under 30% where both can't hold
+    _, highest = worst(figures, lambda f: f["cm_step"]["overshoot"], lowest=False)
+    _, lowest = worst(figures, lambda f: f["cm_step"]["overshoot"])
+    if highest > LIMITS["overshoot_high"]:
+        options["fast_sink_ratio"] = round(options["fast_sink_ratio"] * 0.94, 3)
         changed = True
-    elif overshoot < 0.15:
-        options["comp_side"] = round(options["comp_side"] * 0.92, 2)
+    elif lowest < LIMITS["overshoot_low"] and highest < LIMITS["overshoot_high"] - 0.05:
+        options["fast_sink_ratio"] = round(options["fast_sink_ratio"] * 1.05, 3)
         changed = True
 
     # Reset switch: widen until the residue is under its budget with room
@@ -689,6 +747,7 @@ def table_rows(figures: dict, design: cell.Design, choice: pulse.PulseChoice) ->
         ("tail current I_T", f"{f['tail_ua']:.0f} uA"),
         ("I_T at RF CM -50 / +50 mV", "{:.0f} / {:.0f} uA".format(*f["tail_rf_cm_ua"])),
         ("bleed current, each side", f"{f['bleed_ua']:.0f} uA"),
+        ("fast CMFB sink, each side", f"{f['fast_sink_ua']:.1f} uA"),
         ("quad current, each side", f"{f['quad_side_ua']:.1f} uA"),
         ("quad current at RF CM -50 / +50 mV", "{:.1f} / {:.1f} uA".format(*f["quad_side_rf_cm_ua"])),
     ]
@@ -721,8 +780,10 @@ def table_rows(figures: dict, design: cell.Design, choice: pulse.PulseChoice) ->
         ("DAC share of g_o / of C_eff", f"{f['dac_g_o_share'] * 100:.1f}% / {f['dac_c_eff_share'] * 100:.2f}% "
                                         f"(budgets {LIMITS['dac_g_o_share'] * 100:g}% / "
                                         f"{LIMITS['dac_c_eff_share'] * 100:g}%)"),
-        ("K, pulse / small signal / tables", f"{f['k_pulse_ma_v2']:.2f} / {f['k_small_ma_v2']:.2f} / "
-                                              f"{f['k_tables_ma_v2']:.2f} mA/V2"),
+        ("K, pulse transient / DC transfers", f"{f['k_transient_ma_v2']:.2f} / {f['k_pulse_ma_v2']:.2f} mA/V2 "
+                                              f"(outputs held at {f['pulse_hold_v']:.3f} V)"),
+        ("K, DC of the cell / DC transfers / tables", f"{f['k_dc_ma_v2']:.2f} / {f['k_small_ma_v2']:.2f} / "
+                                                       f"{f['k_tables_ma_v2']:.2f} mA/V2"),
         ("V_ideal", f"{f['v_ideal_mv']:.1f} mV"),
         ("leaky peak, margin over 100 mV", f"{f['peak_mv']:.1f} mV, {f['peak_margin']:.2f}"),
         ("held fraction at 6.25 ns", f"{f['held_fraction']:.3f}"),
@@ -766,6 +827,19 @@ def print_corner(figures: dict, design: cell.Design, choice: pulse.PulseChoice, 
         print(f"| {'DOES NOT CLOSE':<{width}} | {miss} |", file=out)
     if not misses:
         print(f"| {'budgets':<{width}} | all close at this corner |", file=out)
+
+
+def print_cm_step(figures_by_corner: dict[str, dict], out=sys.stdout) -> None:
+    """The common-mode step's waveform at the corner where it overshoots most."""
+    corner, overshoot = worst(figures_by_corner, lambda f: f["cm_step"]["overshoot"], lowest=False)
+    step = figures_by_corner[corner]["cm_step"]
+    print(f"\n## common-mode step at {corner}, the corner of the largest overshoot ({overshoot:.2f})\n", file=out)
+    print(f"A {step['step_ua']:g} uA step into each output at 3 ns, RST asserted; the shift is "
+          f"{step['shift_mv']:.1f} mV.\n", file=out)
+    print("| time (ns) | common mode above its start (mV) |", file=out)
+    print("| --- | --- |", file=out)
+    for time, value in step["samples_ns_mv"]:
+        print(f"| {time:.2f} | {value:.1f} |", file=out)
 
 
 def print_devices(design: cell.Design, out=sys.stdout) -> None:
@@ -839,6 +913,7 @@ def main(argv: list[str] | None = None) -> int:
     print_devices(result["design"])
     for corner in CORNERS:
         print_corner(result["figures"][corner], result["design"], choice)
+    print_cm_step(result["figures"])
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1, default=float) + "\n")

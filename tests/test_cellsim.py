@@ -4,9 +4,10 @@ import math
 import re
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from nepcorr import cell, cellsim, pulse
+from nepcorr import cell, cellsim, pulse, sizing
 from nepcorr.analysis.switch import hand_ron
 from nepcorr.cellsim import CellError
 
@@ -196,3 +197,81 @@ def test_code_step_agrees_with_transient(design, point, tmp_path):
     assert abs(deviation(formula, simulated)) < CODE_STEP_TOLERANCE
     assert abs(deviation(2 * formula, simulated)) > CODE_STEP_TOLERANCE
     assert abs(deviation(-formula, simulated)) > CODE_STEP_TOLERANCE
+
+
+# Common-mode step against a DC point
+
+STEP_TOLERANCE = 0.05
+
+
+def test_cm_step_shift_agrees_with_a_dc_current(design, point, tmp_path):
+    print("5 uA common-mode step at tt")
+    step = cellsim.cm_step(design, "tt", tmp_path / "step")
+    print(f"  shift {step['shift_mv']:.2f} mV, overshoot {step['overshoot']:.3f}")
+
+    print("the same 5 uA into each output as a DC current")
+    deck = cellsim.op_deck(design, "tt").replace(".control\n", "ISTEPP 0 OUTP 5e-06\nISTEPN 0 OUTN 5e-06\n"
+                                                                 ".control\n", 1)
+    values = cellsim.run(deck, tmp_path / "dc", "DC common-mode step")
+    before = (point["nodes"]["OUTP"] + point["nodes"]["OUTN"]) / 2
+    after = (cellsim.need(values, "v(outp)", "DC step") + cellsim.need(values, "v(outn)", "DC step")) / 2
+    shift = (after - before) * 1e3
+    print(f"  DC shift {shift:.2f} mV against the step's {step['shift_mv']:.2f} mV "
+          f"({deviation(step['shift_mv'], shift):+.1%}); twice {deviation(2 * step['shift_mv'], shift):+.1%}")
+    assert abs(deviation(step["shift_mv"], shift)) < STEP_TOLERANCE
+    assert abs(deviation(2 * step["shift_mv"], shift)) > STEP_TOLERANCE
+    assert step["samples_ns_mv"][-1][1] == pytest.approx(step["shift_mv"], rel=0.02)
+
+
+# Pulse transient
+
+def test_pulse_deck_refuses_a_hold_outside_the_supply(design):
+    for hold in (0.0, cellsim.VDD, -0.1):
+        print(f"holding the outputs at {hold} V")
+        with pytest.raises(CellError):
+            cellsim.pulse_deck(design, "tt", hold, 0.1, 0.5e-9, 3.75e-9, 6.25e-9)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+def test_pulse_current_with_damaged_output_fails(design, monkeypatch, tmp_path, damage):
+    print(f"reading a pulse transient whose output is {damage}")
+    monkeypatch.setattr(cellsim, "run", lambda deck, folder, what: {"pulse": 1.0})
+    rows = "\n".join(f"{index * 1e-11:g} {index * 1e-6:g}" for index in range(200))
+    if damage == "garbled":
+        rows = rows.replace("1e-06", "one", 1)
+    if damage == "short":
+        rows = "\n".join(rows.splitlines()[:20])
+    for name in ("pulse_plus.txt", "pulse_minus.txt"):
+        if damage != "missing" or name == "pulse_plus.txt":
+            (tmp_path / name).write_text(rows + "\n")
+    with pytest.raises(CellError):
+        cellsim.pulse_current(design, "tt", tmp_path, 1.2, 0.1, 0.5e-9, 3.75e-9, 6.25e-9)
+
+
+def test_small_pulse_gain_agrees_with_the_cells_dc_gain(design, point, tmp_path):
+    """At 10 mV the pulse barely compresses the multiplier, so the transient's K lies between 0.7 and 1.05 of the
+    cell's own DC K, under it by the cell's bandwidth."""
+    choice = pulse.choose_tau_m()
+    amplitude = pulse.amplitude_for_pp(0.010)
+    hold = (point["nodes"]["OUTP"] + point["nodes"]["OUTN"]) / 2
+    print(f"10 mV p-p pulses at tt with the outputs held at {hold:.3f} V")
+    run = cellsim.pulse_current(design, "tt", tmp_path / "pulse", hold, amplitude, choice.tau_m, sizing.CENTRE,
+                                sizing.WINDOW_END)
+    charge = np.trapezoid(np.array(run["current"]), np.array(run["t"]))
+    transient = charge / pulse.correlation_integral(0.010, choice.tau_m)
+
+    print("DC K of the cell from four operating points at +-5 mV")
+    dc = cellsim.dc_gain(design, "tt", tmp_path / "dc", hold)
+    ratios = {"as run": transient / dc, "twice": 2 * transient / dc, "negated": -transient / dc}
+    print(f"  K transient {transient * 1e3:.2f} mA/V2, DC {dc * 1e3:.2f} mA/V2, ratios "
+          + ", ".join(f"{name} {value:.3f}" for name, value in ratios.items()))
+    assert 0.7 < ratios["as run"] < 1.05
+    assert not 0.7 < ratios["twice"] < 1.05
+    assert not 0.7 < ratios["negated"] < 1.05
+
+
+def test_dc_gain_deck_refuses_a_large_step_or_a_hold_outside_the_supply(design):
+    for hold, step in ((1.2, 0.1), (1.2, 0.0), (0.0, 0.005), (cellsim.VDD, 0.005)):
+        print(f"DC gain held at {hold} V with a {step} V step")
+        with pytest.raises(CellError):
+            cellsim.dc_gain_deck(design, "tt", hold, step)

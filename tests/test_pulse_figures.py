@@ -93,9 +93,7 @@ def test_peak_against_the_sizing(corner):
     figures = sized(corner)
     print(f"{corner}: peak {peak:.1f} mV on the schematic, sizing's ideal {figures['v_ideal_mv']:.1f} mV and "
           f"leaky {figures['peak_mv']:.1f} mV ({(peak / figures['peak_mv'] - 1) * 100:+.1f}%)")
-    if abs(peak / figures["peak_mv"] - 1) > 0.10:
-        pytest.xfail("listed miss: the sizing's pulse K from DC transfers is 1.5 to 1.6 times the cell's "
-                     "(design review P1)")
+    assert abs(peak / figures["peak_mv"] - 1) <= 0.10
 
 
 @pytest.mark.after_signoff

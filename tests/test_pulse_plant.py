@@ -45,6 +45,14 @@ def pulse_shape() -> tuple[float, float]:
     return pulse["amplitude_mv"] * 1e-3, pulse["tau_m_ns"] * 1e-9
 
 
+def sized_step() -> float:
+    """The tt code step that the include gives the search, in mV, so the plant steps as the search expects."""
+    try:
+        return benches.read_sizing(SIZING)["corners"]["tt"]["code_step_mv"]
+    except benches.BenchError as error:
+        pytest.fail(str(error))
+
+
 def product_integral() -> float:
     """Integral of the product of two synchronized pulses, 0.375 tau_m amp^2, in V^2 s."""
     amp, tau_m = pulse_shape()
@@ -62,7 +70,7 @@ def ron_for(residue_mv: float, end_mv: float, cap: float = DEFAULTS["cap"]) -> f
 def plant(**changes) -> str:
     unknown = set(changes) - set(DEFAULTS)
     assert not unknown, f"the plant has no parameter {unknown}"
-    values = DEFAULTS | changes
+    values = DEFAULTS | {"step_mv": sized_step()} | changes
     line = ".param " + " ".join(f"{key}={value:.9g}" for key, value in values.items())
     text, count = PARAMS.subn(line, PLANT)
     assert count == 1, "the plant's parameter line has changed"
@@ -98,13 +106,13 @@ def residue_mv(changes: dict) -> float:
 # Figures against their closed forms
 
 DISTINCT = {"gain_early": 5e10, "gain_centre": 6e10, "gain_late": 7e10, "negative": 1.3, "supply_ma": 1.7,
-            "ron": 2.5e3, "offset_mv": 22}
+            "ron": 2.5e3}
 
 
 @pytest.fixture(scope="module")
 def distinct(tmp_path_factory):
     print("running the pulse bench on a plant with distinct early, centred, late and inverted gains")
-    return run_plant(tmp_path_factory.mktemp("distinct"), **DISTINCT)
+    return run_plant(tmp_path_factory.mktemp("distinct"), **DISTINCT, offset_mv=20 * sized_step())
 
 
 @pytest.mark.parametrize("name", ["peak_mv", "inverted_peak_mv", "peak_early_mv", "peak_late_mv",

@@ -73,3 +73,9 @@ name = "garbled_measure"
 offset_mv = 40
 edit = "nan_outp"
 expect = "void"
+
+[[case]]
+name = "gain_plus_70_percent"
+offset_mv = -40
+gain_mv = 2.125
+expect = "converges"
