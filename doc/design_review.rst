@@ -3,7 +3,7 @@ Design review
 
 These tables carry every finding of the design review of the correlator architecture, the cases of the second review of the plan, and the findings of the later reviews and simulations into the project. A row names the case that fails, how serious it is, the fix that the design takes, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching ``unbuilt`` or ``nepcorr:spec`` row stays in ``signoff/pending`` until it is.
 
-The sizing code is built. A row that it covers names the line of its output, with the worst figure and its corner, from the run of ``make sizing`` at commit ea1b2a4 (see Sizing of the correlator), except where it names commit 420eb41, which changed the trim DAC's fine divider. The correlator's schematic and its ``op`` and ``lo_only`` benches are built. A row that they cover names the figure of ``signoff sim`` on the schematic at commit 420eb41, or of the study target that ran on that schematic (see Trimming the correlator's offset). The ``pulse`` bench is built too, and a row that it covers names the figure of ``signoff run`` at commit b074351 on the schematic, which the table at the end of this page holds for every corner. The layout is not built yet. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
+The sizing code is built. A row that it covers names the line of its output, with the worst figure and its corner, from the run of ``make sizing`` at commit 9b8a02b (see Sizing of the correlator), which redrew the CMFB (P2). A row that names commit ea1b2a4 or 420eb41 quotes the cell before that change, and says so. The correlator's schematic and its ``op`` and ``lo_only`` benches are built. A row that they cover names the figure of ``signoff sim`` on the schematic at commit 420eb41, or of the study target that ran on that schematic (see Trimming the correlator's offset). The ``pulse`` bench is built too, and a row that it covers names the figure of ``signoff run`` at commit 9b8a02b on the schematic, which the table at the end of this page holds for every corner. The layout is not built yet. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
 
 The auto-zero loop and then the output commutator were dropped for a foreground trim. The findings that concern only them are marked superseded and kept for the record.
 
@@ -23,7 +23,7 @@ Findings of the design review
      - The outputs do not integrate. The first plan's quad devices (17.3/0.15 um at 175 uA) give g_o near 0.4 mS, so tau_o = 2 C_eff / g_o is 0.2 ns and a synchronized pulse has decayed to 0.4 mV by 4.95 ns.
      - serious
      - Bleed sources carry most of the RF pair's current, so the quad carries about 125 uA a side with L = 0.5 um, and one cascode on each side (NMOS on the quad's drains, PMOS on the loads) raises the output resistance. tau_o stays over 20 ns at every corner.
-     - Sizing, ``make sizing`` at commit ea1b2a4: ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (90.8 ns), and ``g_o, each output (AC)`` is greatest there (2.22 uS). The own row ``tau_o`` now asks for 20 ns. On the schematic, the ``op`` bench's ``tau_o_ns`` is held by that row, and the ``reset_switch_width`` fault is caught on the residue row (9.40 mV at ss_cold in ``signoff run`` at commit b074351). ``nepcorr:spec:tau_o`` stays pending until the layout is drawn. The quad's long channel is in the ``switch_quad`` cell (L = 0.5 um), which is signed off for DRC, LVS and extraction.
+     - Sizing, ``make sizing`` at commit 9b8a02b: ``tau_o at codes 0 / 512 / 1023`` is least at ff_hot (54.4 ns), and ``g_o, each output (AC)`` is greatest there (2.29 uS). tau_o fell from the 90.8 ns of commit ea1b2a4 because C_eff lost the CMFB's capacitors (P2). The own row ``tau_o`` asks for 20 ns. On the schematic, ``signoff run`` at commit 9b8a02b: the ``op`` bench's ``tau_o_ns`` is least at ff_hot (54.3 ns). ``nepcorr:spec:tau_o`` stays pending until the layout is drawn. The quad's long channel is in the ``switch_quad`` cell (L = 0.5 um), which is signed off for DRC, LVS and extraction.
    * - 2
      - The auto-zero stores its correction at V_az = dI / (g_az + g_o), not at zero, and the second clear leaves dI g_o / (g_az + g_o), 34 mV at 3 sigma at tt with the first plan's figures.
      - serious
@@ -43,12 +43,12 @@ Findings of the design review
      - The tail node sits at 0.13 V at ss -40 C with the RF common mode at 1.0 V, below what a cascode mirror needs.
      - serious
      - RF common mode 1.2 V, VCM 1.2 V, and a tail without cascode. The sized cell's LO common mode is 1.40 V (V1).
-     - Sizing, ``make sizing`` at commit ea1b2a4: ``least VDS - VDSAT at RF CM -50 / +50 mV`` is worst at ss_hot (52 mV, MCPN, RF CM -50 mV), ``least VDS - VDSAT, tail`` at ss_hot (100 mV, MTAIL), and ``tail node`` is lowest at ss_cold (0.222 V). The sizing prints I_T and the quad current at RF CM ±50 mV. I_T moves least at ff_cold (1376 / 1406 uA) and most at ss_cold (1365 / 1411 uA) and ss_hot (1386 / 1432 uA), and the quad current most at ss_hot (108.4 / 131.1 uA against 121.7 uA). On the schematic, the ``op`` bench's ``tail_v`` and ``headroom_mv``, held by the own row ``headroom``. Not built yet: ``nepcorr:spec:headroom*``.
+     - Sizing, ``make sizing`` at commit 9b8a02b: ``least VDS - VDSAT at RF CM -50 / +50 mV`` is worst at ss_hot (62 mV, MTAIL, RF CM -50 mV), ``least VDS - VDSAT, tail`` at ss_hot (100 mV, MTAIL), and ``tail node`` is lowest at ss_cold (0.222 V). The sizing prints I_T and the quad current at RF CM ±50 mV. I_T moves least at ff_cold (1376 / 1406 uA) and most at ss_hot (1386 / 1432 uA). The quad current now stays within 1.9 uA of its value at every corner (ss_hot, 117.6 / 120.8 uA against 119.5 uA), where it moved by 13.3 uA at commit ea1b2a4 (108.4 / 131.1 uA against 121.7 uA at ss_hot), because the fast CMFB loop sinks at the quad sources (P2). On the schematic, ``signoff run`` at commit 9b8a02b: the ``op`` bench's ``headroom_mv`` is least at ss_cold (66.9 mV), held by the own row ``headroom``, which stays pending until the layout is drawn.
    * - 6
      - The reset switch is weak at VCM = 1.0 V, and a 0.40 ns second clear leaves 7.4 mV of the auto-zero voltage.
      - serious
      - VCM = 1.2 V, and the PMOS half sized with its n-well at 1.8 V. The switch and its dummies count in C_eff. The sizing widened the PMOS to 13.5/0.15 um. The second clear went with the auto-zero loop.
-     - Sizing, ``make sizing`` at commit ea1b2a4: ``residue at 7.50 ns`` is worst at ss_cold (0.627 mV, against 2.5 mV), as is ``R_on, R_on C_eff`` (1366 ohm, 0.164 ns). The ``reset_switch`` primitive is in the library. On the schematic, ``signoff run`` at commit b074351: the pulse bench's ``residue_mv`` is worst at ss_cold (0.898 mV against the row's 5 mV) and at most 0.023 mV at the other corners. That is 2.2 times the sizing's formula from the same end value (0.412 mV), because the clear decays more slowly than R_on C_eff = 0.164 ns. A run of the centred pulse at ss_cold, outside the project's targets, showed a time constant of 0.17 ns just after RST rose and 0.20 ns by 7.5 ns. ``tests/test_pulse_figures.py`` holds the two within a factor of 3. The ``reset_switch_width`` fault (MSWN and MSWP at half width, one cut) read 9.40 mV at ss_cold and was caught. ``nepcorr:spec:residue`` stays pending until the layout is drawn.
+     - Sizing, ``make sizing`` at commit 9b8a02b: ``residue at 7.50 ns`` is worst at ss_cold (0.040 mV, against 2.5 mV), as is ``R_on, R_on C_eff`` (1366 ohm, 0.100 ns). The ``reset_switch`` primitive is in the library. At the 1.2 V common mode the switch's NMOS conducts 0.09 uS at tt against 1520 uS in its PMOS (a probe of the two devices alone, not committed), so the PMOS clears the outputs. On the schematic, ``signoff run`` at commit 9b8a02b: the pulse bench's ``residue_mv`` is worst at ss_cold (0.170 mV against the row's 5 mV). ``tests/test_pulse_figures.py`` holds it within a factor of 3 of the sizing's formula from the same end value. At commit b074351, before C_eff shrank, it was 0.898 mV. The ``reset_switch_width`` fault was MSWN and MSWP at half width. On the smaller C_eff that read 2.16 mV at ss_cold, under the row, so the residue row can no longer see a switch of half width, which is listed here as a miss of the row. The fault now narrows MSWP to a quarter, and sign-off caught it at 17.9 mV (ss_cold, ``signoff run --only faults`` on commit 9b8a02b with that patch). ``nepcorr:spec:residue`` stays pending until the layout is drawn.
    * - 7
      - CI does not finish within 60 minutes on two cores with 20 s LO-only runs.
      - serious
@@ -57,8 +57,8 @@ Findings of the design review
    * - 8
      - The peak budget assumes an ideal integrator, and the first plan reaches 89 mV against 100 mV at ss 85 C.
      - serious
-     - The sizing code predicts the peak with a leaky-integrator model driven by the pulse product through the cell's DC transfers, which count the compression, and aims for a margin near 1.5 at the worst corner.
-     - Sizing, ``make sizing`` at commit ea1b2a4: ``leaky peak, margin over 100 mV`` is worst at ss_hot (158.5 mV, 1.59), with ``V_ideal`` 159.2 mV there. Open. On the schematic, ``signoff run`` at commit b074351: ``peak_mv`` is 97.0 mV at ss_hot against the sizing's leaky 158.5 mV and ideal 159.2 mV (-39%), and 138.4 mV at tt against 212.4 mV and 213.3 mV (-35%). The model misses because the sizing's pulse K from DC transfers is 1.5 to 1.6 times the cell's, and the CMFB's compensation capacitors integrate the signal (design review, P1 and P2). ``tests/test_pulse_figures.py`` lists the comparison as a miss. The row misses at ss_hot and stays pending as ``nepcorr:spec:pulse_peak*`` with that figure.
+     - The sizing code predicts the peak with a leaky-integrator model driven by the differential current of a transient of the cell with the pulses (P1), and aims for a margin near 1.5 at the worst corner.
+     - Sizing, ``make sizing`` at commit 9b8a02b: ``leaky peak, margin over 100 mV`` is worst at ss_hot (154.1 mV, 1.54), with ``V_ideal`` 155.2 mV there. On the schematic, ``signoff run`` at commit 9b8a02b: ``peak_mv`` is 151.8 mV at ss_hot (-1.5% from the sizing) and 217.6 mV at tt (-1.2%), and the row is met at every corner. ``tests/test_pulse_figures.py`` holds the two within 10%. At commit b074351 the schematic gave 97.0 mV at ss_hot against a prediction of 158.5 mV (P1 and P2). ``nepcorr:spec:pulse_peak`` stays pending until the layout is drawn.
 
 Cases of the second review
 --------------------------
@@ -288,8 +288,8 @@ Simulation of the foreground trim
    * - T4
      - A search with a stored gain fails beyond 12% of gain error.
      - serious
-     - The search corrects its gain by a bounded secant step, stops within 0.6 of a code step, and uses at most four windows.
-     - Covered. ``tests/test_trim_search.py`` runs the bench's own control block on model plants: +30% and -30% gain error converge in three windows, and offsets of both signs and a first reading clipped at a hard rail converge. Two cases are listed misses: -50% gain error ended at 11.3 mV after four windows, and a first reading clipped at a soft rail ended one code off. The ``windows`` figure was 3.1 to 3.5 on average at the five corners, at most 4.
+     - The search corrects its gain by a bounded secant step, stops within 0.6 of a code step, and uses at most four windows. It takes a secant of 0.7 to 2 times the stored gain. A flatter secant is taken across a coarse carry and is refused, but a steeper one is the fine DAC's own scale.
+     - Covered. ``tests/test_trim_search.py`` runs the bench's own control block on model plants: +30%, -30% and +70% gain error converge in three windows, and offsets of both signs and a first reading clipped at a hard rail converge. Two cases are listed misses: -50% gain error ended at 11.3 mV after four windows, and a first reading clipped at a soft rail ended one code off. The band's upper end was 1.4 times the gain until commit 9b8a02b. On that cell the fine code step at ss_cold spread from 0.79 to 2.21 mV over seeds 1 to 30, 25% for each sigma against the stored 1.21 mV (a probe of the ``lo_only`` deck at codes 512 and 530, not committed), because the fine divider's slave runs in weak inversion. With the old band two samples refused a true secant and ended at 14.5 and -17.8 mV, and ``lo_only_3sigma/schematic`` read 13.3 mV at ss_cold. With the new band it read 7.3 mV at ff_cold, its worst corner, in ``signoff run`` at commit 9b8a02b. The search is still told each corner's gain, which a receiver does not know (design review, W1, still open).
    * - T5
      - A DAC of separate unit fingers is too large and too slow to simulate.
      - serious
@@ -334,10 +334,33 @@ Review of the trim plan
      - The budget assumes one LO-only window of 2 s, and the search stops once two windows read past the band at the same rail.
      - Measured on the schematic. One window took about 0.9 s on one core, and the row's 150 samples took 90 s on eight cores. In a CI run of commit eabbbcd held to two cores (``taskset``), ``make test`` took 1272 s, of which sign-off's benches took 281 s and its two faults 738 s, and the whole script 21 minutes. Open: the time on the first extracted layout.
 
+Review of the pulse bench
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 27 38
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - P1
+     - The sizing's pulse K was 1.5 to 1.6 times the cell's. It predicted a leaky peak of 158.5 mV at ss_hot and sized the cell to a margin of 1.59 there, and the schematic gave 97.0 mV, under the row's 100 mV.
+     - serious
+     - The sizing takes K from a transient of the cell at each corner, with the pulse bench's 144 mV p-p pulses and both outputs held at the corner's own output common mode, once with RF and once with RF inverted. Half the difference of the held currents drives the leaky-integrator model. The DC-transfer K stays in the report for comparison, beside the cell's own DC K from four operating points at ±5 mV.
+     - Covered. ``make sizing`` at commit 9b8a02b predicted a leaky peak of 220.3 mV at tt and 154.1 mV at ss_hot, and ``signoff run`` at commit 9b8a02b gave ``peak_mv`` of 217.6 mV and 151.8 mV on the schematic (+1.2% and +1.5%, and at most +2.0% at the other corners). ``tests/test_pulse_figures.py`` holds the two within 10% at tt and ss_hot. The run also shows where the old K went wrong. At tt the DC transfers give 46.29 mA/V², the tables 36.20 mA/V², and the cell's own DC K is 26.67 mA/V², so the transfers were 1.74 times too high before any compression. The 144 mV pulse then takes the transient K down to 17.24 mA/V². ``tests/test_cellsim.py`` holds the transient K of a 10 mV pulse at 0.7 to 1.05 times the cell's own DC K (0.80 at tt). The comparison of the table K with the transfers' K is a listed miss in ``tests/test_sizing.py`` (22% apart at tt), because neither sizes the peak any more.
+   * - P2
+     - The CMFB's compensation capacitors integrated the signal. CCP and CCN (6.08 by 6.08 um, about 79 fF each) ran from G to each output, and G is a ground for the differential signal, so they held most of C_eff (109.6 fF at tt, of which 23.8 fF was C_int). Moved off the outputs alone, the loop rang.
+     - serious
+     - Both capacitors are gone, and the common-mode loop has two paths that touch the outputs only through small gates. A fast pair against VCM (MFS1, MFS2, MFR1, MFR2) drives two mirrors at L = 0.15 um whose slaves sink from the quad sources XA and XB. A quad pair splits its source current evenly between the outputs, so the sinks move the common mode only, and their noise and mismatch reach the outputs as common mode. The slow triode loop into G stays for the DC point, with one small triode finger in each sensed device and a 4 to 1 mirror into G. The sizing moves the fast loop's sink ratio until a 5 uA common-mode step overshoots by 15 to 30% at every corner.
+     - Covered. ``make sizing`` at commit 9b8a02b: C_eff is 60.3 fF (ff_cold) to 75.8 fF (ss_hot), the 5 uA step overshoots by 0.16 (ff_cold) to 0.28 (ss_cold) and shifts the common mode by 16.0 to 19.1 mV, and the output common mode lies at 1.192 to 1.202 V. ``least VDS - VDSAT at RF CM -50 / +50 mV`` is least at ss_hot (62 mV in MTAIL, RF CM -50 mV), after the loads' VSD target went from 0.35 to 0.335 V. The step's waveform at ss_cold is in the sizing's report. ``tests/test_cellsim.py`` holds the step's shift within 5% of a DC operating point with the same 5 uA in each output. The peak at ss_hot is 151.8 mV on the schematic, a margin of 1.52 over the row for the layout's parasitics.
+
 Pulse bench on the schematic
 ----------------------------
 
-The ``pulse`` bench printed these figures in ``signoff run`` at commit b074351, on the schematic without mismatch, after its own trim search. The integral check's figures come from its ``post`` script.
+The ``pulse`` bench printed these figures in ``signoff run`` at commit 9b8a02b, on the schematic without mismatch, after its own trim search. The integral check's figures come from its ``post`` script. The last two rows are the sizing's, from ``make sizing`` at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -350,70 +373,81 @@ The ``pulse`` bench printed these figures in ``signoff run`` at commit b074351, 
      - ff_hot
    * - ``trim_code``
      - 521
-     - 520
+     - 519
      - 521
      - 521
      - 521
    * - ``peak_mv``
-     - 138.41
-     - 161.90
-     - 97.02
-     - 205.63
-     - 116.96
+     - 217.62
+     - 250.36
+     - 151.78
+     - 323.28
+     - 184.61
    * - ``inverted_peak_mv``
-     - -137.22
-     - -161.29
-     - -96.13
-     - -204.80
-     - -116.44
+     - -215.93
+     - -250.25
+     - -151.46
+     - -322.61
+     - -185.32
    * - ``peak_early_mv``
-     - 138.29
-     - 161.81
-     - 97.02
-     - 205.54
-     - 117.06
+     - 217.28
+     - 250.29
+     - 151.66
+     - 322.94
+     - 184.79
    * - ``peak_late_mv``
-     - 138.54
-     - 162.01
-     - 97.03
-     - 205.71
-     - 116.86
+     - 216.11
+     - 246.90
+     - 150.62
+     - 323.05
+     - 183.73
    * - ``held_fraction``
+     - 0.978
      - 0.982
-     - 0.987
-     - 0.979
-     - 0.980
-     - 0.973
+     - 0.978
+     - 0.974
+     - 0.969
    * - ``residue_mv``
+     - 0.049
+     - 0.170
+     - 0.033
+     - 0.056
      - 0.020
-     - 0.898
-     - 0.014
-     - 0.023
-     - 0.005
    * - ``supply_ma``
-     - 1.717
-     - 1.698
-     - 1.724
-     - 1.701
-     - 1.729
+     - 1.829
+     - 1.787
+     - 1.845
+     - 1.797
+     - 1.866
    * - ``gain`` (V/s for each V^2)
-     - 1.187e11
-     - 1.458e11
-     - 8.721e10
-     - 1.643e11
-     - 9.345e10
+     - 1.924e11
+     - 2.437e11
+     - 1.387e11
+     - 2.716e11
+     - 1.469e11
    * - ``integral_out_mv``
-     - 54.5
+     - 88.0
+     - 111.4
+     - 62.8
+     - 124.9
      - 67.2
-     - 39.6
-     - 76.0
-     - 42.8
    * - ``integral_error_pct``
-     - -2.83
-     - -2.42
-     - -3.83
-     - -2.07
-     - -3.05
+     - -3.22
+     - -3.25
+     - -4.14
+     - -2.67
+     - -3.16
+   * - sizing's leaky peak (mV)
+     - 220.3
+     - 255.4
+     - 154.1
+     - 327.1
+     - 187.5
+   * - sizing's 5 uA step overshoot
+     - 0.23
+     - 0.28
+     - 0.26
+     - 0.16
+     - 0.18
 
-The peak misses the 100 mV row at ss_hot, and the early and late peaks miss with it. The sizing's figures to compare are in the rows for findings 6 and 8. At tt the supply is 1.717 mA against the sizing's sum of branches of 1.717 mA, and the gain is 0.77 times the sizing's small-signal K / (2 C_eff) (1.549e11). That is the same side as the pulse K of P1 in the design review, but this run does not tell whether the sizing's K or its C_eff makes the difference.
-
+Every pulse row is met on the schematic at every corner, and the least peak is 151.8 mV at ss_hot, a margin of 1.52 over the row. The sizing's leaky peak lies 1.2 to 2.0% above the bench at every corner (P1). At commit b074351, before the CMFB was redrawn (P2), the same bench gave 97.0 mV at ss_hot. At tt the supply is 1.829 mA against the sizing's sum of branches of 1.828 mA, and the gain is 0.97 times the cell's own DC K / (2 C_eff) from the sizing (1.975e11), but 0.56 times the DC transfers' K / (2 C_eff), which ``tests/test_pulse_figures.py`` lists as a miss.
