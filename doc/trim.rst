@@ -13,8 +13,8 @@ You run the trim with the RF input muted (held at its common mode) and the LO te
 The search then runs as follows.
 
 #. Set the code to 512 and take a reading.
-#. Take the next code as the present one less the reading divided by the code step, rounded, and clipped to 0 to 1023. The code step is the sized one for the corner (1.10 mV at tt, 0.83 to 0.98 mV at ss, 1.23 to 1.36 mV at ff).
-#. Where the last two codes are at least 20 apart and the slope between their readings lies within 0.7 to 1.4 of the sized code step, divide by that slope instead.
+#. Take the next code as the present one less the reading divided by the code step, rounded, and clipped to 0 to 1023. The code step is the sized one for the corner (1.61 mV at tt, 1.21 to 1.40 mV at ss, 1.83 to 1.98 mV at ff, from ``make sizing`` at commit 9b8a02b).
+#. Where the last two codes are at least 20 apart and the slope between their readings lies within 0.7 to 2 times the sized code step, divide by that slope instead. A flatter slope comes from a coarse carry and is refused. A steeper one is the fine DAC's own scale, which varies by about a quarter for each sigma of mismatch.
 #. Stop when a reading lies within 0.6 of a code step, or when two readings past that band have the same sign at the same end of the range. Stop after four readings in any case.
 
 The ``lo_only`` bench runs exactly this search in ngspice, one window for each reading, because the benches read without noise.
@@ -24,7 +24,7 @@ Repeat the trim at power-up and whenever the die temperature has moved by more t
 Untrimmed and trimmed end values
 --------------------------------
 
-These figures come from ``signoff sim signoff/nepcorr.toml lo_only --schematic`` at commit 420eb41, with the 30 mismatch samples of the row at each corner. The untrimmed value is the first window, at code 512. The correction current is (2 code - 1023) I_unit. The LO's own part is the trimmed end value less that with the LO at rest, at the same code.
+These figures come from the ``lo_only`` row of ``signoff run`` at commit 9b8a02b on the schematic, with the 30 mismatch samples of the row at each corner. The untrimmed value is the first window, at code 512. The correction current is (2 code - 1023) I_unit. The LO's own part is the trimmed end value less that with the LO at rest, at the same code.
 
 .. list-table::
    :header-rows: 1
@@ -38,47 +38,47 @@ These figures come from ``signoff sim signoff/nepcorr.toml lo_only --schematic``
      - windows, mean (range)
      - LO's own part, mean and 3 sigma (mV)
    * - tt
-     - 165.0
-     - -0.28
-     - 3.85
-     - 4.13
-     - -6.20 to 6.32
-     - 3.37 (2 to 4)
-     - 0.02, 1.19
-   * - ss_cold
-     - 180.2
-     - -0.19
-     - 7.95
-     - 8.14
-     - -7.08 to 7.04
-     - 3.63 (2 to 4)
-     - 0.03, 1.88
-   * - ss_hot
-     - 131.1
-     - -0.05
-     - 3.32
-     - 3.37
-     - -5.61 to 5.87
-     - 3.27 (2 to 4)
-     - 0.02, 0.77
-   * - ff_cold
-     - 215.3
-     - -0.59
-     - 4.18
-     - 4.77
-     - -7.01 to 6.97
-     - 3.50 (3 to 4)
-     - 0.04, 2.17
-   * - ff_hot
-     - 158.2
+     - 248.6
      - -0.20
-     - 3.93
-     - 4.13
-     - -4.93 to 5.36
-     - 3.20 (2 to 4)
-     - 0.02, 0.90
+     - 4.53
+     - 4.73
+     - -5.85 to 7.20
+     - 3.53 (2 to 4)
+     - 0.07, 2.00
+   * - ss_cold
+     - 268.7
+     - 0.09
+     - 2.69
+     - 2.78
+     - -6.50 to 7.27
+     - 3.47 (2 to 4)
+     - 0.13, 3.47
+   * - ss_hot
+     - 199.8
+     - -0.23
+     - 4.19
+     - 4.43
+     - -5.32 to 5.96
+     - 3.43 (2 to 4)
+     - 0.05, 1.25
+   * - ff_cold
+     - 313.5
+     - -0.55
+     - 6.79
+     - 7.34
+     - -6.61 to 7.79
+     - 3.63 (2 to 4)
+     - 0.17, 3.84
+   * - ff_hot
+     - 241.9
+     - 0.32
+     - 5.25
+     - 5.57
+     - -5.62 to 6.49
+     - 3.57 (2 to 4)
+     - 0.05, 1.40
 
-The row asks for 10 mV at every corner, and every corner meets it, ss_cold with the least margin. The samples that end outside 0.6 of a code step ran out of windows near a coarse carry (11 of 30 at ss_cold). The correction current stays under 7.1 uA at every corner, far inside the 19 uA of the ``trim_current`` row.
+The row asks for 10 mV at every corner, and every corner meets it, ff_cold with the least margin. The untrimmed spread and every trimmed figure are larger than on the earlier design of commit 420eb41 (8.14 mV at ss_cold, its worst corner), because C_eff fell from about 110 fF to 60 to 76 fF when the CMFB's capacitors left the outputs, so each code step and each code of error is worth more millivolts. The samples that end outside 0.6 of a code step (4 at tt to 11 at ff_cold) each ran out of its four windows. The correction current stays under 7.8 uA at every corner, far inside the 19 uA of the ``trim_current`` row.
 
 The fine range first spanned 1.24 to 1.76 coarse steps, because the fine reference was divided by one wide diode against a narrow slave, and the kit's ss and ff corners follow a device's total width. At ff_cold the search then left 17.9 mV. A diode of repeated devices as wide as the slave, and a division of 14:1, brought the fine range to 1.19 to 1.31 coarse steps (see Sizing of the correlator).
 

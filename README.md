@@ -95,7 +95,7 @@ With `ring=False` a pair, quad or mirror has no body tap and no body label. Such
 
 ## Sizing
 
-The correlator is sized by code. `make sizing` runs `python -m nepcorr.sizing`, which picks every device size from the gm/ID tables at tt, simulates the cell in ngspice at the five corners of the specification, moves C_int, the reset switch, the trim DAC's unit current, the CMFB's compensation and the tail and bleed ratios toward their budgets, and repeats for up to seven passes. A final pass adds 30 mismatch seeds at each corner. It prints the devices and one table for each corner, says on its own line every budget that does not close, and writes `build/sizing.json`, from which the schematic takes its sizes. It takes about a minute on eight cores and a few minutes on two. `doc/sizing.rst` explains each choice and holds the tables of a named run.
+The correlator is sized by code. `make sizing` runs `python -m nepcorr.sizing`, which picks every device size from the gm/ID tables at tt, simulates the cell in ngspice at the five corners of the specification, moves C_int, the reset switch, the trim DAC's unit current, the gain of the CMFB's fast loop and the tail and bleed ratios toward their budgets, and repeats for up to seven passes. A final pass adds 30 mismatch seeds at each corner. It prints the devices and one table for each corner, says on its own line every budget that does not close, and writes `build/sizing.json`, from which the schematic takes its sizes. It takes about three minutes on eight cores. `doc/sizing.rst` explains each choice and holds the tables of a named run.
 
 | module | contents |
 | --- | --- |
@@ -131,7 +131,7 @@ The benches are ngspice decks in `benches/`, which sign-off runs on the netlist 
 | `lo_only` | one 6.5 ns period from a DC point with RST asserted, LO pulse of 144 mV p-p centred at 3.75 ns, RF at its common mode, 10 fF on each output; the trim search in one ngspice run | `end_mv`, `trim_code`, `trim_ua`, `untrimmed_mv`, `lo_part_mv`, `windows` |
 | `pulse` | the `lo_only` trim search, then at the code found four runs from a DC point with RST asserted to 7.70 ns with synchronized 144 mV p-p pulses (centred at 3.75 ns, centred with RF inverted, early at 1.875 ns, late at 5.625 ns), two runs of the integral check's pulses, and four runs with DC inputs for the gain; 10 fF on each output | `peak_mv`, `inverted_peak_mv` (signed), `peak_early_mv`, `peak_late_mv`, `held_fraction` (value at 6.25 ns over the peak, centred), `residue_mv` (largest magnitude at 7.50 ns of the four pulse runs), `supply_ma` (mean VDD current from 0 to 6.5 ns, centred, which holds IBIAS because its source hangs from VDD), `gain` (V/s for each V² of input product), `trim_code`; from the `post` script `integral_out_mv`, `integral_expected_mv` and `integral_error_pct` |
 
-The trim search runs in the `lo_only` deck's control block, in the way a receiver would run it with the RF muted. The first window is at code 512. Each next code is the present one less the end value over the sized code step, rounded, and clipped to 0 to 1023. Where the last two codes are at least 20 apart and their secant lies within 0.7 to 1.4 of the sized step, the secant is used instead. The search stops when the end value is within 0.6 of a code step, or when two windows read past that band with the same sign at the same end of the range, and it runs at most four windows. `doc/trim.rst` tells how the receiver runs the trim on silicon.
+The trim search runs in the `lo_only` deck's control block, in the way a receiver would run it with the RF muted. The first window is at code 512. Each next code is the present one less the end value over the sized code step, rounded, and clipped to 0 to 1023. Where the last two codes are at least 20 apart and their secant lies within 0.7 to 2 times the sized step, the secant is used instead. The search stops when the end value is within 0.6 of a code step, or when two windows read past that band with the same sign at the same end of the range, and it runs at most four windows. `doc/trim.rst` tells how the receiver runs the trim on silicon.
 
 The `pulse` deck holds a copy of the `lo_only` search, and `tests/test_pulse_bench.py` fails when the two differ. The residue is read at 7.50 ns, 1.00 ns after RST rises at the start of the next period, because the DC point has already cleared the outputs and a residue read in the first clear would pass with any switch. `make pulse`, which `make` runs, prints the bench's figures at tt on the schematic in about 7 s.
 
