@@ -148,6 +148,11 @@ class Design:
     notes: dict = field(default_factory=dict)
 
     @property
+    def fast_sink_current(self) -> float:
+        """Current that each of the fast CMFB loop's sinks draws at balance."""
+        return self.ibias / self.ref_fingers * self.fast_tail_fingers / 2 * self.fast_sink_ratio
+
+    @property
     def fine_bits(self) -> int:
         return BITS - self.coarse_bits
 

@@ -377,7 +377,7 @@ def run_all(design: cell.Design, jobs: list[Job], workers: int) -> list:
         return list(pool.map(run_job, [design] * len(jobs), jobs))
 
 
-def simulate(design: cell.Design, folder: Path, workers: int, seeds: int = 0) -> dict:
+def simulate(design: cell.Design, folder: Path, workers: int, choice: pulse.PulseChoice, seeds: int = 0) -> dict:
     """Every run of every corner; the mismatch seeds only where asked."""
     jobs: list[Job] = []
     for corner in CORNERS:
@@ -411,7 +411,6 @@ def simulate(design: cell.Design, folder: Path, workers: int, seeds: int = 0) ->
 
     # Pulse transients, with the outputs held at the corner's own common mode, because the fast CMFB loop moves
     # the quad current with the outputs' common mode
-    choice = pulse.choose_tau_m()
     jobs = []
     for corner in CORNERS:
         nodes = raw[corner]["op"]["nodes"]
@@ -666,7 +665,7 @@ def size(workers: int, folder: Path = BUILD, seeds: int = SEEDS, log=print) -> d
         design = choose(**options)
         log(f"sizing pass {attempt}: C_int side {options['cint_side']:.2f} um, switch PMOS "
             f"{options['switch_pw']:.1f} um, coarse unit target {options['coarse_current'] * 1e9:.0f} nA")
-        raw = simulate(design, folder / f"pass{attempt}", workers, seeds=0)
+        raw = simulate(design, folder / f"pass{attempt}", workers, choice, seeds=0)
         figures = {corner: corner_figures(design, corner, raw[corner], choice) for corner in CORNERS}
         history.append({"options": dict(options), "peak_mv": {c: f["peak_mv"] for c, f in figures.items()}})
         changed = adjust(options, figures, design)
@@ -674,13 +673,14 @@ def size(workers: int, folder: Path = BUILD, seeds: int = SEEDS, log=print) -> d
             break
     design = choose(**options)
     log(f"final pass with {seeds} mismatch seeds at each corner")
-    raw = simulate(design, folder / "final", workers, seeds=seeds)
+    raw = simulate(design, folder / "final", workers, choice, seeds=seeds)
     figures = {corner: corner_figures(design, corner, raw[corner], choice) for corner in CORNERS}
     return {"design": design, "figures": figures, "choice": choice, "history": history, "options": options}
 
 
 def adjust(options: dict, figures: dict[str, dict], design: cell.Design) -> bool:
-    """Move C_int, the switch and the coarse unit once toward their budgets; False when nothing moved."""
+    """Move the bleeds, C_int, the fast CMFB loop's gain, the switch and the coarse unit once toward their budgets;
+    False when nothing moved."""
     changed = False
 
     # Tail and bleeds: hit I_T at tt, and a bleed that leaves the quad current with the fast CMFB loop's sinks at
@@ -690,7 +690,7 @@ def adjust(options: dict, figures: dict[str, dict], design: cell.Design) -> bool
     tail = typical["tail_ua"] * 1e-6
     fingers = round(options["tail_fingers"] * TAIL_CURRENT / tail)
     tail_next = tail * fingers / options["tail_fingers"]
-    bleed_wanted = tail_next / 2 - QUAD_CURRENT + design.fast_sink_ratio * design.fast_tail_fingers * FINGER_CURRENT / 2
+    bleed_wanted = tail_next / 2 - QUAD_CURRENT + design.fast_sink_current
     scale = round(options["bleed_slave_scale"] * bleed_wanted / (typical["bleed_ua"] * 1e-6), 3)
     if fingers != options["tail_fingers"] or abs(scale - options["bleed_slave_scale"]) > 0.002:
         options["tail_fingers"], options["bleed_slave_scale"] = fingers, scale

@@ -154,15 +154,20 @@ def test_supply_against_the_branches():
     assert supply == pytest.approx(total, rel=0.02)
 
 
+def gain_against(k_name: str) -> tuple[float, float]:
+    """The bench's gain at tt, and a K of the sizing over 2 C_eff."""
+    figures = sized("tt")
+    hand = figures[k_name] * 1e-3 / (2 * figures["c_eff_ff"] * 1e-15)
+    gain = printed(bench_log("tt"), "gain")
+    print(f"tt: gain {gain:.4g} V/V2s on the schematic, {hand:.4g} by {k_name} / (2 C_eff), ratio {gain / hand:.3f}")
+    return gain, hand
+
+
 @pytest.mark.after_signoff
 def test_gain_against_the_cells_dc_k():
     """The bench's gain against the sizing's own DC K of the cell / (2 C_eff), within a factor of 1.5."""
-    corner = "tt"
-    figures = sized(corner)
-    hand = figures["k_dc_ma_v2"] * 1e-3 / (2 * figures["c_eff_ff"] * 1e-15)
-    gain = printed(bench_log(corner), "gain")
-    print(f"{corner}: gain {gain:.4g} V/V2s on the schematic, {hand:.4g} by the cell's DC K / (2 C_eff), "
-          f"ratio {gain / hand:.3f}; twice the hand figure gives {gain / (2 * hand):.3f}")
+    gain, hand = gain_against("k_dc_ma_v2")
+    print(f"  twice the hand figure gives {gain / (2 * hand):.3f}")
     assert 1 / 1.5 < gain / hand < 1.5
     assert not 1 / 1.5 < gain / (2 * hand) < 1.5
 
@@ -170,11 +175,7 @@ def test_gain_against_the_cells_dc_k():
 @pytest.mark.after_signoff
 def test_gain_against_the_small_signal_k():
     """The bench's gain against the sizing's small-signal K from DC transfers / (2 C_eff), within 1.5."""
-    corner = "tt"
-    figures = sized(corner)
-    hand = figures["k_small_ma_v2"] * 1e-3 / (2 * figures["c_eff_ff"] * 1e-15)
-    gain = printed(bench_log(corner), "gain")
-    print(f"{corner}: gain {gain:.4g} V/V2s on the schematic, {hand:.4g} by the sizing's K / (2 C_eff)")
+    gain, hand = gain_against("k_small_ma_v2")
     if not 1 / 1.5 < gain / hand < 1.5:
         pytest.xfail(f"listed miss: the gain is {gain / hand:.3g} times the DC transfers' figure, whose K is 1.7 "
                      "times the cell's own DC K at tt (design review P1)")
