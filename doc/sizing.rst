@@ -485,7 +485,7 @@ The slow loop is the triode CMFB into G. Two triode NMOS sense the outputs (MTRP
 
 The fast loop is a differential pair against VCM. MFS1 and MFS2 (gates at OUTP and OUTN, drains at CF) face MFR1 and MFR2 (gates at VCM, drains at VDD) on a common source FS, and the tail MFT is two IBIAS fingers (50 uA). The sensed half, 25 uA at balance, feeds a PMOS mirror (MPF1 as the diode at CF, and MPF2) and then an NMOS mirror (MNF as the diode at NF), whose slaves MNSA and MNSB sink from the quad sources XA and XB. When the outputs' common mode rises, the sinks draw more, the quad current rises, and the outputs are pulled back down.
 
-The sinks are placed at the quad sources because a quad pair splits its source current evenly between the outputs. They therefore move the common mode only, and their noise and mismatch reach the outputs as common mode. The bleeds carry the sinks' current too (see `Tail and bleeds`_). Every mirror of the fast loop is at L = 0.15 um, to put its poles far above the loop's crossing. CF and NF are bias nodes of the fast loop and are reported with the others.
+The sinks are placed at the quad sources because, with the LO at rest, a quad pair splits its source current evenly between the outputs. They therefore move the common mode only, and their noise and mismatch reach the outputs as common mode. During the LO pulse they are steered as the RF pair's current is. The bleeds carry the sinks' current too (see `Tail and bleeds`_). Every mirror of the fast loop is at L = 0.15 um, to keep its poles high above the loop's crossing. CF and NF are bias nodes of the fast loop and are reported with the others.
 
 The fast loop sets the step response and carries most of the loop's gain at DC. Its gain is set by the sink ratio (``fast_sink_ratio``), the width of MNSA and MNSB over that of MNF, and this ratio is the knob that the sizing loop moves for the overshoot. It was 2.639 in the run at commit 9b8a02b (1.69 against 0.64 um), so each sink carries 66.0 uA at balance.
 

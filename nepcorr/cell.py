@@ -240,7 +240,8 @@ def devices(design: Design) -> list[Device]:
     out.append(_pmos("MPMG", "CMFB", "G", "G", "VDD", d.cmfb_master_w, d.load_l, d.cmfb_master_fingers))
 
     # CMFB fast loop: the pair's sensed half feeds a PMOS and an NMOS mirror that sink from both quad sources.
-    # A quad pair splits its source current evenly between the outputs, so the sinks move the common mode only.
+    # With the LO at rest a quad pair splits its source current evenly between the outputs, so the sinks move the
+    # common mode only.
     pw, pl = d.fast_pair_w, d.fast_pair_l
     out.append(_nmos("MFS1", "CMFB", "CF", "OUTP", "FS", pw, pl))
     out.append(_nmos("MFS2", "CMFB", "CF", "OUTN", "FS", pw, pl))
