@@ -358,26 +358,33 @@ def cm_step(design: cell.Design, corner: str, folder: Path, step: float = 5e-6) 
             "drift_mv": abs(final - mid) * 1e3, "step_ua": step * 1e6, "samples_ns_mv": samples}
 
 
+# Cell with its outputs held
+
+def held_deck(design: cell.Design, corner: str, title: str, hold: float, inputs: str) -> str:
+    """The cell at code 512 with RST released, the given RF and LO sources, and both outputs held at `hold`
+    by sources whose difference current the deck reads; the text ends where the control block begins."""
+    if not 0 < hold < VDD:
+        raise CellError(f"the outputs can't be held at {hold:g} V")
+    text = f"{title}\n" + header(corner) + cell.subcircuit(design) + inputs
+    lines = [line for line in sources(design, 512, reset=False).splitlines()
+             if not line.startswith(("VRFP", "VRFN", "VLOP", "VLON"))]
+    text += "\n".join(lines) + "\n"
+    return text + f"VHOLDP OUTP 0 {hold:g}\nVHOLDN OUTN 0 {hold:g}\n" + cell.instance() + "\n.control\n"
+
+
 # Pulse transient
 
 def pulse_deck(design: cell.Design, corner: str, hold: float, amplitude: float, tau_m: float, centre: float,
                end: float) -> str:
     """The synchronized pulses of the pulse bench with both outputs held at `hold`, once with RF and once with
     RF inverted; each run writes the held outputs' difference current."""
-    if not 0 < hold < VDD:
-        raise CellError(f"the outputs can't be held at {hold:g} V")
-    check_code(512)
     shape = ("(1 - 4*pi*((time - {centre})/{width})^2)*exp(-2*pi*((time - {centre})/{width})^2)")
-    text = "sizing pulse transient\n" + header(corner) + cell.subcircuit(design)
-    text += f".param rf_sign=1 height={amplitude:g} width={tau_m:g} centre={centre:g}\n"
-    text += f"BRFP RFP 0 V={RF_CM:g} + {{rf_sign*height/2}}*{shape}\n"
-    text += f"BRFN RFN 0 V={RF_CM:g} - {{rf_sign*height/2}}*{shape}\n"
-    text += f"BLOP LOP 0 V={LO_CM:g} + {{height/2}}*{shape}\n"
-    text += f"BLON LON 0 V={LO_CM:g} - {{height/2}}*{shape}\n"
-    lines = [line for line in sources(design, 512, reset=False).splitlines()
-             if not line.startswith(("VRFP", "VRFN", "VLOP", "VLON"))]
-    text += "\n".join(lines) + "\n"
-    text += f"VHOLDP OUTP 0 {hold:g}\nVHOLDN OUTN 0 {hold:g}\n" + cell.instance() + "\n.control\n"
+    inputs = f".param rf_sign=1 height={amplitude:g} width={tau_m:g} centre={centre:g}\n"
+    inputs += f"BRFP RFP 0 V={RF_CM:g} + {{rf_sign*height/2}}*{shape}\n"
+    inputs += f"BRFN RFN 0 V={RF_CM:g} - {{rf_sign*height/2}}*{shape}\n"
+    inputs += f"BLOP LOP 0 V={LO_CM:g} + {{height/2}}*{shape}\n"
+    inputs += f"BLON LON 0 V={LO_CM:g} - {{height/2}}*{shape}\n"
+    text = held_deck(design, corner, "sizing pulse transient", hold, inputs)
     text += "set wr_singlescale\n"
     for sign, name in ((1, "plus"), (-1, "minus")):
         text += f"alterparam rf_sign = {sign}\nreset\ntran 5p {end:g}\nlet difference = i(VHOLDP) - i(VHOLDN)\n"
@@ -406,18 +413,12 @@ def pulse_current(design: cell.Design, corner: str, folder: Path, hold: float, a
 
 def dc_gain_deck(design: cell.Design, corner: str, hold: float, step: float) -> str:
     """The cell with DC inputs of +-step on RF and LO in the four pairings, outputs held at `hold`."""
-    if not 0 < hold < VDD:
-        raise CellError(f"the outputs can't be held at {hold:g} V")
     if not 0 < step < 0.05:
         raise CellError(f"a DC step of {step:g} V is not a small signal")
-    text = "sizing DC multiplier gain\n" + header(corner) + cell.subcircuit(design)
-    lines = [line for line in sources(design, 512, reset=False).splitlines()
-             if not line.startswith(("VRFP", "VRFN", "VLOP", "VLON"))]
-    text += "\n".join(lines) + "\n"
-    text += ".param rf_in=0 lo_in=0\n"
-    text += (f"VRFP RFP 0 {{{RF_CM:g} + rf_in/2}}\nVRFN RFN 0 {{{RF_CM:g} - rf_in/2}}\n"
-             f"VLOP LOP 0 {{{LO_CM:g} + lo_in/2}}\nVLON LON 0 {{{LO_CM:g} - lo_in/2}}\n")
-    text += f"VHOLDP OUTP 0 {hold:g}\nVHOLDN OUTN 0 {hold:g}\n" + cell.instance() + "\n.control\n"
+    inputs = ".param rf_in=0 lo_in=0\n"
+    inputs += (f"VRFP RFP 0 {{{RF_CM:g} + rf_in/2}}\nVRFN RFN 0 {{{RF_CM:g} - rf_in/2}}\n"
+               f"VLOP LOP 0 {{{LO_CM:g} + lo_in/2}}\nVLON LON 0 {{{LO_CM:g} - lo_in/2}}\n")
+    text = held_deck(design, corner, "sizing DC multiplier gain", hold, inputs)
     for index, (rf_sign, lo_sign) in enumerate(((1, 1), (1, -1), (-1, 1), (-1, -1))):
         text += (f"alterparam rf_in = {rf_sign * step:g}\nalterparam lo_in = {lo_sign * step:g}\nreset\nop\n"
                  f"let held{index} = i(VHOLDP) - i(VHOLDN)\nprint held{index}\n")

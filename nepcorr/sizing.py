@@ -134,7 +134,7 @@ def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.559e-6, switch_
     fast_pair_w, _ = width_at_gm_id(nfet, sensed / 2, 0.3, 10.0, 0.3, 0.35)
     fast_diode_w, _ = width_at_gm_id(pfet, sensed, FAST_MIRROR_L, 8.0, 1.0)
     fast_sink_w, _ = width_at_gm_id(nfet, sensed, FAST_MIRROR_L, 8.0, 0.8)
-    sink = sensed * fast_sink_ratio
+    sink = replace(design, fast_tail_fingers=fast_tail_fingers, fast_sink_ratio=fast_sink_ratio).fast_sink_current
     notes["fast"] = f"fast CMFB sinks {sink * 1e6:.1f} uA from each quad source at balance"
 
     # Bleeds take all but the quad current, and also carry the fast loop's sinks: 25 uA fingers against 28 of tail
