@@ -68,11 +68,11 @@ test: layouts sizing netlists benches
 
 EMPTY_LVS = $(PYTHON) -m nepcorr.checks.netlist $(RING_CELLS) --build $(BUILD)
 
-# Run the guard-ring check on the GDS of every default cell
+# Run the guard-ring check on the GDS of every default cell, with the rings its primitive draws
 RINGS = @test -n "$(KLAYOUT_PYTHON)" || { echo "FAIL: set PYTHON_EXE to a Python with the klayout module"; exit 1; }; \
-	cells=$$($(PYTHON) -m nepcorr list --names) || exit 1; \
-	echo "checking the rings of: $$cells"; \
-	$(KLAYOUT_PYTHON) nepcorr/checks/rings.py $$(for cell in $$cells; do echo $(BUILD)/gds/$$cell.gds; done)
+	targets=$$($(PYTHON) -m nepcorr list --rings --gds $(BUILD)/gds) || exit 1; \
+	echo "checking the rings of:" $$targets; \
+	$(KLAYOUT_PYTHON) nepcorr/checks/rings.py $$targets
 
 check-empty-lvs: layouts
 	$(EMPTY_LVS)

@@ -357,6 +357,46 @@ Review of the pulse bench
      - Both capacitors are gone, and the common-mode loop has two paths that touch the outputs only through small gates. A fast pair against VCM (MFS1, MFS2, MFR1, MFR2) drives two mirrors at L = 0.15 um whose slaves sink from the quad sources XA and XB. With the LO at rest a quad pair splits its source current evenly between the outputs, so the sinks move the common mode only, and their noise and mismatch reach the outputs as common mode. During the LO pulse they are steered as the RF pair's current is. The slow triode loop into G stays for the DC point, with one small triode finger in each sensed device and a 4 to 1 mirror into G. The sizing moves the fast loop's sink ratio until a 5 uA common-mode step overshoots by 15 to 30% at every corner.
      - Covered. ``make sizing`` at commit 9b8a02b: C_eff is 60.3 fF (ff_cold) to 75.8 fF (ss_hot), the 5 uA step overshoots by 0.16 (ff_cold) to 0.28 (ss_cold) and shifts the common mode by 16.0 to 19.1 mV, and the output common mode lies at 1.192 to 1.202 V. ``least VDS - VDSAT at RF CM -50 / +50 mV`` is least at ss_hot (62 mV in MTAIL, RF CM -50 mV), after the loads' VSD target went from 0.35 to 0.335 V. The step's waveform at ss_cold is in the sizing's report. ``tests/test_cellsim.py`` holds the step's shift within 5% of a DC operating point with the same 5 uA in each output. The peak at ss_hot is 151.8 mV on the schematic, a margin of 1.52 over the row for the layout's parasitics.
 
+Audit of the project's own checks
+---------------------------------
+
+An audit of the project's checks at commit bd10e79 made a one-line change to each, and every test still passed. Each row names that change and the test that now fails on it, shown by applying the change to a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 27 38
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - K1
+     - The schematic check's comparisons of port order, model and nets could be switched off, because every netlist case had the right nets, ports and model. Until the correlator has a layout, this check alone holds its connections.
+     - serious
+     - New netlist cases: drain and source swapped, a gate on the wrong net, OUTP and OUTN swapped in the port list, a pfet where the sizing has an nfet, an extra parameter and a missing ``nf``. Each differing case must give exactly one difference.
+     - Covered. ``tests/test_schematic.py``. With the port, model, net, ``nf`` or parameter comparison switched off in a copy of ``nepcorr/schematic.py``, one or two of the new cases fail each time.
+   * - K2
+     - A ring cell with its tap layer (65/44) removed passed the ring check ("holds no tap ring and no active device"), and with its tap removed from the ``.mag`` it passed the deviceless LVS stand-in.
+     - serious
+     - The ring check takes each GDS with the rings that its primitive draws (``python -m nepcorr list --rings``), and fails a cell with more or fewer rings of either polarity or an argument without its rings. The stand-in asks Magic for the node of each polarity's tap paint and fails a ring whose tap is missing, off its supply port, or on another net.
+     - Covered. ``tests/test_rings.py`` and ``tests/test_netlist_check.py``, with the built ``ptap_ring`` and ``nwell_ring`` stripped of their tap in the GDS and in the ``.mag``, a drawn case without a tap, and a cell that must hold a p ring and an n ring missing either. With the count check and the tap check both taken out of a copy, 14 tests fail.
+   * - K3
+     - The model plant of the trim search declared ``lo_on`` but never used it, so ``lo_part_mv`` was 0 there and a wrong formula for it passed.
+     - moderate
+     - The plant's end value carries a part ``lo_mv`` that goes when the bench sets ``lo_on = 0``. The trim study's range of the LO part is tested with unequal values in both orders.
+     - Covered. ``tests/test_trim_search.py`` asserts ``lo_part_mv`` within 0.01 mV of +3, -3 and 0 mV. With ``let lo_part_mv = 2*(rest - end_mv)`` or its sign turned in a copy of ``benches/lo_only.sp``, the +3 and -3 mV cases fail. ``tests/test_trim_study.py`` checks the range and mean of the LO part.
+   * - K4
+     - The sizing's residue had no second source. Doubling R_on·C_eff in its formula passed every test.
+     - moderate
+     - The sizing runs the cell's own clear from a set differential voltage, RST rising as in the benches. From 20 mV it reads the clear's time constant beside R_on·C_eff. From each corner's held value it takes the part of the residue that is odd in that value, which is now the residue's clear term in place of the formula. The runs show why the formula fell short. The clear from 20 mV follows R_on·C_eff, but from the held value of about 250 mV it is slower at first, because the switch's resistance rises with the voltage across it.
+     - Covered. ``tests/test_pulse_figures.py`` holds R_on·C_eff within 20% of the clear run at ss_cold (0.100 ns against 0.094 ns). With R_on·C_eff doubled in a copy of ``nepcorr/sizing.py``, its ratio reads 0.47 and the test fails. ``tests/test_cellsim.py`` holds the clear run at tt within 20% of R_on of the switch alone times C_eff of the AC run. The bench's residue lies 0.99 to 1.84 times the sizing's at four corners and 2.09 times at ss_cold, a listed miss, because the bench clears after the pulse and adds a part that is even in the held value.
+   * - K5
+     - ``make mc`` printed that the row missed its 10 mV and exited 0.
+     - moderate
+     - It exits 1 on a miss, with a FAIL line.
+     - Covered. ``tests/test_mc.py`` runs the command on written sample runs whose worst side is 9.99 and 10.01 mV, with either sign of the mean, and with one sample missing. With the miss's exit code set back to 0 in a copy, the 10.01 mV cases fail.
+
 Pulse bench on the schematic
 ----------------------------
 

@@ -281,6 +281,71 @@ def switch_resistance(design: cell.Design, corner: str, folder: Path) -> float:
         raise CellError(f"reset switch at {corner}: {error}") from error
 
 
+# Clear of the outputs
+
+# RST rises over 50 ps as in the benches; the clear is counted from the middle of the edge
+CLEAR_EDGE = (10e-12, 60e-12)
+
+
+def clear_deck(design: cell.Design, corner: str, start: float, end: float) -> str:
+    """The cell at code 512, its outputs set `start` apart about VCM with RST released, then RST asserted by the
+    benches' edge; the run writes the output difference."""
+    if not 0 < abs(start) < VDD / 2:
+        raise CellError(f"the outputs can't be set {start:g} V apart")
+    rise, top = CLEAR_EDGE
+    text = "sizing clear\n" + header(corner) + cell.subcircuit(design)
+    lines = [line for line in sources(design, 512, reset=False).splitlines() if not line.startswith("VRST")]
+    text += "\n".join(lines) + "\n"
+    text += f"VRST RST 0 PWL(0 0 {rise:g} 0 {top:g} {VDD:g})\nVRSTB RSTB 0 PWL(0 {VDD:g} {rise:g} {VDD:g} {top:g} 0)\n"
+    text += f".ic v(OUTP)={VCM + start / 2:.6g} v(OUTN)={VCM - start / 2:.6g}\n"
+    text += cell.instance() + "\n.control\nset wr_singlescale\n"
+    text += f"tran 1p {end:g}\nlet difference = v(OUTP) - v(OUTN)\nwrdata clear.txt difference\necho clear = 1\n"
+    return text + ".endc\n.end\n"
+
+
+def clear(design: cell.Design, corner: str, folder: Path, start: float, end: float = 2e-9) -> dict:
+    """The clear from +start and from -start; its odd part is the decay of the set difference, and its even part
+    the cell's own difference at rest, which the trim moves."""
+    runs = {}
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        where = folder / name
+        values = run(clear_deck(design, corner, sign * start, end), where, f"clear at {corner}")
+        need(values, "clear", f"clear at {corner} in {where}")
+        runs[name] = read_columns(where / "clear.txt", 2)
+    t = runs["plus"][:, 0]
+    if len(t) < 100 or not np.all(np.diff(t) > 0) or runs["minus"][-1, 0] < t[-1] or t[-1] < end * 0.999:
+        raise CellError(f"clear at {corner} in {folder} wrote no usable time axis")
+    minus = np.interp(t, runs["minus"][:, 0], runs["minus"][:, 1])
+    return {"t": t.tolist(), "odd": ((runs["plus"][:, 1] - minus) / 2).tolist(),
+            "even": ((runs["plus"][:, 1] + minus) / 2).tolist(), "start_v": start}
+
+
+def clear_left(result: dict, after: float) -> float:
+    """The odd part of the clear `after` seconds past the middle of RST's edge."""
+    t, odd = np.asarray(result["t"]), np.asarray(result["odd"])
+    at = sum(CLEAR_EDGE) / 2 + after
+    if not t[0] <= at <= t[-1]:
+        raise CellError(f"the clear run ends at {t[-1] * 1e9:.3f} ns, before {at * 1e9:.3f} ns")
+    return float(np.interp(at, t, odd))
+
+
+def clear_time_constant(result: dict) -> float:
+    """The clear's time constant, from the times at which the odd part falls to 1/e and to 1/e^3 of its start."""
+    t, odd = np.asarray(result["t"]), np.asarray(result["odd"])
+    if not (len(t) == len(odd) >= 2 and np.all(np.isfinite(odd)) and odd[0] > 0):
+        raise CellError("the clear run holds no decay from a positive start")
+
+    # Interpolate each level's first crossing
+    times = []
+    for level in (odd[0] * math.exp(-1), odd[0] * math.exp(-3)):
+        below = np.flatnonzero(odd < level)
+        if len(below) == 0 or below[0] == 0:
+            raise CellError(f"the clear never falls to {level * 1e3:.3g} mV in {t[-1] * 1e9:.3g} ns")
+        i = below[0]
+        times.append(t[i - 1] + (level - odd[i - 1]) * (t[i] - t[i - 1]) / (odd[i] - odd[i - 1]))
+    return (times[1] - times[0]) / 2
+
+
 # Trim DAC
 
 def dac_deck(design: cell.Design, corner: str, point: dict) -> str:

@@ -16,7 +16,7 @@ from typing import Mapping, Sequence
 
 import numpy as np
 
-from nepcorr import cell, cellsim, gmid, sizing
+from nepcorr import cell, cellsim, gmid, sizing, trim_study
 
 OUTPUT = sizing.ROOT / "build" / "dac_sweep"
 CORNERS = ("tt", "ss_cold")
@@ -207,6 +207,20 @@ def check_mismatch(corner: str, currents: Mapping[int, Sequence[float]]) -> None
         raise SweepError(f"{corner}: the {len(rows)} seeds gave one set of currents, so the mismatch is not on")
 
 
+def unit_comparisons(results: Sequence[CornerResult], sizing_record: Mapping) -> list[trim_study.Comparison]:
+    """Each corner's mean step against twice the sizing's LSB, because the step is of the difference current,
+    which moves by one unit on each side."""
+    comparisons = []
+    for result in results:
+        try:
+            unit = trim_study.sizing_figures(sizing_record, result.corner, ("dac_unit_na",))["dac_unit_na"]
+        except trim_study.StudyError as error:
+            raise SweepError(str(error)) from error
+        comparisons.append(trim_study.Comparison(f"{result.corner}: mean step, twice the sizing's LSB",
+                                                 result.mean_step * 1e9, 2 * unit, "nA"))
+    return comparisons
+
+
 # Table
 
 def ranges(numbers: Sequence[int]) -> str:
@@ -317,7 +331,9 @@ def main(argv: list[str] | None = None) -> int:
         for corner in CORNERS:
             check_mismatch(corner, currents[corner])
             results.append(summarize(corner, CODES, currents[corner], coarse_unit=2 ** design.fine_bits))
-    except (SweepError, cellsim.CellError, gmid.SimulationError, gmid.TableError,
+        comparisons = unit_comparisons(results, trim_study.read_sizing())
+        verdicts = [comparison.passed for comparison in comparisons]
+    except (SweepError, trim_study.StudyError, cellsim.CellError, gmid.SimulationError, gmid.TableError,
             concurrent.futures.process.BrokenProcessPool) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
@@ -333,7 +349,12 @@ def main(argv: list[str] | None = None) -> int:
     print(table(results))
     print(f"\n{len(CORNERS) * len(SEEDS)} runs of {len(CODES) + len(CARRY)} ops in {elapsed:.1f} s "
           f"with {args.jobs} workers")
-    print(f"wrote {out / 'dac_sweep.json'}")
+    print(f"wrote {out / 'dac_sweep.json'}\n")
+    for comparison in comparisons:
+        print(comparison.line())
+    if not all(verdicts):
+        print("FAIL: the sweep's mean step disagrees with the sizing's LSB")
+        return 1
     return 0
 
 

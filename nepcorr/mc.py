@@ -19,6 +19,7 @@ SAMPLES = 300
 CORNER = "tt"
 LIMIT_MV = 10.0
 
+
 class MonteCarloError(RuntimeError):
     """A sample run or a table that can't be read."""
 
@@ -76,6 +77,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m nepcorr.mc", description=__doc__)
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--no-run", action="store_true", help="read the runs of an earlier signoff sim")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder of signoff sim's lo_only runs")
     args = parser.parse_args(argv)
 
     # Run the row through signoff
@@ -92,9 +94,9 @@ def main(argv: list[str] | None = None) -> int:
 
     # Read every sample and compare with signoff's own figure
     try:
-        values = read_samples(RUNS / "lo_only", CORNER, args.samples)
+        values = read_samples(args.runs / "lo_only", CORNER, args.samples)
         figures = statistics(values)
-        low, high = signoff_bounds(RUNS / "values.csv")
+        low, high = signoff_bounds(args.runs / "values.csv")
     except MonteCarloError as error:
         print(f"FAIL mc: {error}")
         return 1
@@ -108,8 +110,10 @@ def main(argv: list[str] | None = None) -> int:
     if not agree:
         print("FAIL mc: the statistics of the sample runs disagree with signoff's")
         return 1
-    verdict = "meets" if figures["worst"] <= LIMIT_MV else "misses"
-    print(f"\nThe row {verdict} its limit of {LIMIT_MV:g} mV at {CORNER} with {args.samples} samples.")
+    if figures["worst"] > LIMIT_MV:
+        print(f"\nFAIL mc: the row misses its limit of {LIMIT_MV:g} mV at {CORNER} with {args.samples} samples.")
+        return 1
+    print(f"\nPASS mc: the row meets its limit of {LIMIT_MV:g} mV at {CORNER} with {args.samples} samples.")
     return 0
 
 

@@ -29,6 +29,8 @@ WINDOW_START = 1.25e-9
 WINDOW_END = 6.25e-9
 CENTRE = 3.75e-9
 CLEAR = 0.975e-9
+CLEAR_SMALL = 0.02
+CLEAR_HELD_END = 1.2e-9
 VPP = 0.144
 SEEDS = 30
 BOLTZMANN = 1.380649e-23
@@ -367,6 +369,8 @@ def run_job(design: cell.Design, job: Job):
         return cellsim.pulse_current(design, job.corner, folder, **job.options)
     if job.kind == "dc_gain":
         return cellsim.dc_gain(design, job.corner, folder, **job.options)
+    if job.kind == "clear":
+        return cellsim.clear(design, job.corner, folder, **job.options)
     raise SizingError(f"unknown run {job.kind}")
 
 
@@ -392,6 +396,7 @@ def simulate(design: cell.Design, folder: Path, workers: int, choice: pulse.Puls
         jobs.append(Job("ac", corner, str(base / "ac_nocint"), {"cint": False}))
         jobs.append(Job("switch", corner, str(base / "switch"), {}))
         jobs.append(Job("cm", corner, str(base / "cm"), {}))
+        jobs.append(Job("clear", corner, str(base / "clear_small"), {"start": CLEAR_SMALL}))
         for seed in range(1, seeds + 1):
             jobs.append(Job("op", corner, str(base / f"seed{seed}"), {"seed": seed, "held": True, "reset": False}))
     results = run_all(design, jobs, workers)
@@ -421,7 +426,32 @@ def simulate(design: cell.Design, folder: Path, workers: int, choice: pulse.Puls
         jobs.append(Job("dc_gain", corner, str(folder / corner / "dc_gain"), {"hold": hold}))
     for job, result in zip(jobs, run_all(design, jobs, workers)):
         raw[job.corner][job.kind] = result
+
+    # Clear of each corner's own held value
+    jobs = [Job("clear", corner, str(folder / corner / "clear_held"),
+                {"start": abs(held_at_clear(raw[corner])), "end": CLEAR_HELD_END}) for corner in CORNERS]
+    for job, result in zip(jobs, run_all(design, jobs, workers)):
+        raw[job.corner]["clear_held"] = result
     return raw
+
+
+def window_current(transient: dict) -> tuple[np.ndarray, np.ndarray]:
+    """The held transient's difference current inside the window, zero at its two ends."""
+    t_pulse = np.array(transient["t"])
+    current_pulse = np.array(transient["current"])
+    inside = (t_pulse > WINDOW_START) & (t_pulse < WINDOW_END)
+    t = np.concatenate([[WINDOW_START], t_pulse[inside], [WINDOW_END]])
+    current = np.concatenate([[0.0], current_pulse[inside], [0.0]])
+    return t, current
+
+
+def held_at_clear(corner_raw: dict) -> float:
+    """The leaky integrator's end value of the window, leaked on to the start of the clear."""
+    ac = corner_raw["ac_512"]
+    tau_o = min(corner_raw[f"ac_{code}"]["tau_o"] for code in (0, 512, 1023))
+    t, current = window_current(corner_raw["pulse"])
+    end_value = pulse.leaky_response(t, current, ac["c_eff"], tau_o)[-1]
+    return float(end_value * math.exp(-(PERIOD - WINDOW_END) / tau_o))
 
 
 def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.PulseChoice) -> dict:
@@ -478,11 +508,7 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
 
     # Multiplier gain for the pulse from the held transient, and from the DC transfers for comparison
     transient = raw["pulse"]
-    t_pulse = np.array(transient["t"])
-    current_pulse = np.array(transient["current"])
-    inside = (t_pulse > WINDOW_START) & (t_pulse < WINDOW_END)
-    t = np.concatenate([[WINDOW_START], t_pulse[inside], [WINDOW_END]])
-    current = np.concatenate([[0.0], current_pulse[inside], [0.0]])
+    t, current = window_current(transient)
     integral = pulse.correlation_integral(VPP, choice.tau_m)
     k = np.trapezoid(current, t) / integral
     if not k > 0:
@@ -500,14 +526,15 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     figures["peak_mv"] = pulse.peak(response) * 1e3
     figures["held_fraction"] = pulse.held_fraction(t, response, WINDOW_END)
     figures["peak_margin"] = figures["peak_mv"] / 100.0
-    end_value = response[-1]
 
-    # Reset switch: clear of the end value, and of the trimmed current through R_on
+    # Reset switch: the cell's clear of the held value, and the trimmed current through R_on
     r_on = raw["switch"]
     figures["r_on_ohm"] = r_on
     figures["r_on_c_eff_ns"] = r_on * c_eff * 1e9
-    held_to_clear = end_value * math.exp(-(PERIOD - WINDOW_END) / tau_o)
-    residue_clear = abs(held_to_clear) * math.exp(-CLEAR / (r_on * c_eff))
+    figures["clear_tau_ns"] = cellsim.clear_time_constant(raw["clear_small"]) * 1e9
+    figures["held_to_clear_mv"] = raw["clear_held"]["start_v"] * 1e3
+    residue_clear = abs(cellsim.clear_left(raw["clear_held"], CLEAR))
+    figures["clear_left_mv"] = residue_clear * 1e3
 
     # Trim DAC figures
     dac = raw["dac"]
@@ -788,6 +815,9 @@ def table_rows(figures: dict, design: cell.Design, choice: pulse.PulseChoice) ->
         ("leaky peak, margin over 100 mV", f"{f['peak_mv']:.1f} mV, {f['peak_margin']:.2f}"),
         ("held fraction at 6.25 ns", f"{f['held_fraction']:.3f}"),
         ("R_on, R_on C_eff", f"{f['r_on_ohm']:.0f} ohm, {f['r_on_c_eff_ns']:.3f} ns"),
+        ("clear time constant from 20 mV (cell run)", f"{f['clear_tau_ns']:.3f} ns"),
+        ("held value at the clear, left after 0.975 ns", f"{f['held_to_clear_mv']:.1f} mV, "
+                                                         f"{f['clear_left_mv']:.4f} mV"),
         ("residue at 7.50 ns", f"{f['residue_mv']:.3f} mV"),
         ("DAC unit (LSB), fine step, coarse step", f"{f['dac_unit_na']:.1f}, {f['dac_fine_step_na']:.1f}, "
                                                     f"{f['dac_coarse_step_na']:.0f} nA"),

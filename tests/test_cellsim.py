@@ -275,3 +275,63 @@ def test_dc_gain_deck_refuses_a_large_step_or_a_hold_outside_the_supply(design):
         print(f"DC gain held at {hold} V with a {step} V step")
         with pytest.raises(CellError):
             cellsim.dc_gain_deck(design, "tt", hold, step)
+
+
+# Clear of the outputs
+
+def decay(tau, start=0.1, floor=0.0, edge=35e-12, end=2e-9):
+    """A clear that starts at the middle of RST's edge, as a run's odd and even parts."""
+    t = np.linspace(0.0, end, 4001)
+    odd = start * np.exp(-np.clip(t - edge, 0.0, None) / tau)
+    return {"t": t.tolist(), "odd": odd.tolist(), "even": [floor] * len(t), "start_v": start}
+
+
+@pytest.mark.parametrize("tau", [0.05e-9, 0.1e-9, 0.2e-9])
+def test_clear_time_constant_of_an_exponential(tau):
+    measured = cellsim.clear_time_constant(decay(tau))
+    print(f"exponential of {tau * 1e9:.3f} ns reads {measured * 1e9:.4f} ns")
+    assert measured == pytest.approx(tau, rel=0.01)
+
+
+def test_clear_left_reads_from_the_middle_of_the_edge():
+    result = decay(0.1e-9)
+    left = cellsim.clear_left(result, 0.2e-9)
+    print(f"left after 2 time constants: {left * 1e3:.3f} mV of 100 mV")
+    assert left == pytest.approx(0.1 * math.exp(-2), rel=0.01)
+    with pytest.raises(CellError, match="ends at"):
+        cellsim.clear_left(result, 2e-9)
+
+
+@pytest.mark.parametrize("damage", ["negative", "no_fall", "nan", "short"])
+def test_clear_time_constant_with_a_damaged_run_fails(damage):
+    result = decay(0.1e-9)
+    if damage == "negative":
+        result["odd"] = [-value for value in result["odd"]]
+    elif damage == "no_fall":
+        result["odd"] = [0.1] * len(result["t"])
+    elif damage == "nan":
+        result["odd"][10] = math.nan
+    else:
+        result["odd"] = result["odd"][:5]
+    print(f"reading a clear run that is {damage}")
+    with pytest.raises(CellError):
+        cellsim.clear_time_constant(result)
+
+
+def test_clear_deck_refuses_a_start_outside_the_supply(design):
+    with pytest.raises(CellError):
+        cellsim.clear_deck(design, "tt", 1.0, 2e-9)
+    with pytest.raises(CellError):
+        cellsim.clear_deck(design, "tt", 0.0, 2e-9)
+
+
+def test_clear_of_the_cell_decays_with_r_on_c_eff(design, tmp_path):
+    """The cell's clear from 20 mV at tt, against R_on of the switch alone and C_eff of the AC run."""
+    r_on = cellsim.switch_resistance(design, "tt", tmp_path / "switch")
+    c_eff = cellsim.admittance(design, "tt", tmp_path / "ac")["c_eff"]
+    result = cellsim.clear(design, "tt", tmp_path / "clear", 0.02)
+    measured = cellsim.clear_time_constant(result)
+    print(f"clear time constant {measured * 1e12:.1f} ps, R_on C_eff {r_on * c_eff * 1e12:.1f} ps, "
+          f"even part at the end {result['even'][-1] * 1e3:+.3f} mV")
+    assert 0.8 < measured / (r_on * c_eff) < 1.2
+    assert abs(result["even"][-1]) < 0.002

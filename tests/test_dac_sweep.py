@@ -162,3 +162,23 @@ def test_deck_sets_every_code_before_its_op():
             assert int(line.split("_")[1].split()[0]) == code
             seen.append(code)
     assert seen == list(CARRY) + list(range(212, 813))
+
+
+# Mean step against the sizing
+
+@pytest.mark.parametrize("unit_na, passed", [(20.0, True), (18.19, True), (18.17, False), (22.23, False),
+                                             (22.21, True)])
+def test_mean_step_against_twice_the_sizings_lsb(lists, unit_na, passed):
+    result = dac_sweep.summarize("tt", lists["codes"], {1: lists["ramp"]})
+    comparison = dac_sweep.unit_comparisons([result], {"corners": {"tt": {"dac_unit_na": unit_na}}})[0]
+    print(comparison.line())
+    assert comparison.passed is passed
+
+
+@pytest.mark.parametrize("record", [{"corners": {}}, {"corners": {"tt": {"dac_unit_na": None}}},
+                                    {"corners": {"tt": {"dac_unit_na": "20"}}}, {}])
+def test_mean_step_without_the_sizings_lsb_fails(lists, record):
+    result = dac_sweep.summarize("tt", lists["codes"], {1: lists["ramp"]})
+    print(f"comparing with the sizing record {record}")
+    with pytest.raises(SweepError):
+        dac_sweep.unit_comparisons([result], record)

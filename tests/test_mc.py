@@ -66,3 +66,34 @@ def test_signoff_bounds_need_both_rows(tmp_path):
         mc.signoff_bounds(path)
     with pytest.raises(mc.MonteCarloError):
         mc.signoff_bounds(tmp_path / "none.csv")
+
+
+def write_signoff_run(folder, values):
+    """Sample runs and signoff's values of the row, agreeing with each other."""
+    write_runs(folder / "lo_only", values)
+    figures = mc.statistics(np.array(values, dtype=float))
+    low, high = figures["mean"] - figures["three_sigma"], figures["mean"] + figures["three_sigma"]
+    where = f'"tt, 3sigma of {len(values)} samples"'
+    (folder / "values.csv").write_text(f"row,where,value,unit,netlist\nlo_only_3sigma,{where},{low},mV,schematic\n"
+                                       f"lo_only_3sigma,{where},{high},mV,schematic\n")
+
+
+@pytest.mark.parametrize("mean, code", [(6.99, 0), (7.01, 1), (-6.99, 0), (-7.01, 1)])
+def test_command_fails_when_the_row_misses(mean, code, tmp_path, capsys):
+    # Three samples a unit apart have a sample sigma of exactly 1, so |mean +- 3 sigma| = |mean| + 3
+    values = [mean - 1.0, mean, mean + 1.0]
+    print(f"reading samples {values}, whose worst side is {abs(mean) + 3:.2f} mV")
+    write_signoff_run(tmp_path, values)
+    assert mc.main(["--no-run", "--samples", "3", "--runs", str(tmp_path)]) == code
+    out = capsys.readouterr().out
+    print(out)
+    assert ("PASS mc" if code == 0 else "FAIL mc: the row misses") in out
+
+
+def test_command_fails_on_a_missing_sample(tmp_path, capsys):
+    print("reading a signoff run with its third sample gone")
+    write_signoff_run(tmp_path, [1.0, 2.0, 3.0])
+    (tmp_path / "lo_only" / "tt_sample_3" / "run.log").unlink()
+    (tmp_path / "lo_only" / "tt_sample_3").rmdir()
+    assert mc.main(["--no-run", "--samples", "3", "--runs", str(tmp_path)]) == 1
+    assert "FAIL mc" in capsys.readouterr().out

@@ -4,9 +4,25 @@ import pytest
 
 from nepcorr.checks import netlist
 from nepcorr.checks.netlist import NetlistError, compare_without_devices, read_subcircuit
-from nepcorr.primitives import PTapRing
+from nepcorr.primitives import NWellRing, PTapRing
 
 RING = ".subckt ptap_ring VSS\n.ends\n"
+
+# Magic's names for the tap paint of each polarity in a .mag
+TAP_PAINT = {"p": ("psubdiff", "psubdiffcont"), "n": ("nsubdiff", "nsubdiffcont")}
+
+
+def strip_paint(mag, layers):
+    """Delete the sections of the given paint layers from a .mag, and return how many there were."""
+    kept, skipping, found = [], False, 0
+    for line in mag.read_text().splitlines():
+        if line.startswith("<< "):
+            skipping = line.strip("<> ") in layers
+            found += skipping
+        if not skipping:
+            kept.append(line)
+    mag.write_text("\n".join(kept) + "\n")
+    return found
 
 
 def test_equal_views_match():
@@ -53,10 +69,42 @@ def test_command_fails_without_a_layout(tmp_path, capsys):
     assert "FAIL ptap_ring" in capsys.readouterr().out
 
 
-def test_command_passes_on_the_built_ring(tmp_path, capsys, needs_magic):
+def test_command_fails_on_an_unknown_cell(tmp_path, capsys):
+    assert netlist.main(["no_such_cell", "--build", str(tmp_path)]) == 1
+    assert "FAIL no_such_cell: no primitive of that name" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("ring", [PTapRing(), NWellRing()], ids=["ptap_ring", "nwell_ring"])
+def test_command_passes_on_the_built_ring(ring, tmp_path, capsys, needs_magic):
+    ring.build(tmp_path)
+    assert netlist.main([ring.cell, "--build", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    print(out, end="")
+    assert f"PASS {ring.cell}: ports {ring.ring.net} match, its {ring.polarity}-tap is on {ring.ring.net}" in out
+
+
+@pytest.mark.parametrize("ring", [PTapRing(), NWellRing()], ids=["ptap_ring", "nwell_ring"])
+def test_command_fails_on_a_ring_without_its_tap(ring, tmp_path, capsys, needs_magic):
+    ring.build(tmp_path)
+    mag = tmp_path / "mag" / f"{ring.cell}.mag"
+    print(f"removing the tap paint from {mag}")
+    assert strip_paint(mag, TAP_PAINT[ring.polarity]) == 2
+    assert netlist.main([ring.cell, "--build", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    print(out, end="")
+    assert f"FAIL {ring.cell}: the layout holds no {ring.polarity}-tap" in out
+    assert f"PASS {ring.cell}" not in out
+
+
+def test_command_fails_on_a_tap_off_its_port(tmp_path, capsys, needs_magic):
     PTapRing().build(tmp_path)
-    assert netlist.main(["ptap_ring", "--build", str(tmp_path)]) == 0
-    assert "PASS ptap_ring" in capsys.readouterr().out
+    mag = tmp_path / "mag" / "ptap_ring.mag"
+    print("removing the mcon between the ring's li and its met1, which leaves the tap off VSS")
+    assert strip_paint(mag, ("viali",)) == 1
+    assert netlist.main(["ptap_ring", "--build", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    print(out, end="")
+    assert "FAIL ptap_ring: its p-tap is on " in out and ", not on VSS" in out
 
 
 def test_command_fails_on_a_cell_with_devices(tmp_path, capsys, needs_magic):
@@ -65,3 +113,16 @@ def test_command_fails_on_a_cell_with_devices(tmp_path, capsys, needs_magic):
     spice = tmp_path / "spice" / "ptap_ring.spice"
     spice.write_text(spice.read_text().replace(".ends", "XM1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8\n.ends"))
     assert netlist.main(["ptap_ring", "--build", str(tmp_path)]) == 1
+
+
+def test_command_fails_on_a_stray_tap(tmp_path, capsys, needs_magic):
+    PTapRing().build(tmp_path)
+    mag = tmp_path / "mag" / "ptap_ring.mag"
+    print("adding a p-tap contact outside the ring, on no net")
+    text = mag.read_text()
+    assert text.count("<< psubdiffcont >>\n") == 1
+    mag.write_text(text.replace("<< psubdiffcont >>\n", "<< psubdiffcont >>\nrect 3000 3000 3034 3034\n"))
+    assert netlist.main(["ptap_ring", "--build", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    print(out, end="")
+    assert "FAIL ptap_ring: its p-tap is on a_3000_3000#, not on VSS" in out

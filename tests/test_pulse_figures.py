@@ -106,12 +106,21 @@ def clear_figures(corner: str) -> tuple[float, float, float]:
     return held, residue, figures["r_on_ohm"] * figures["c_eff_ff"] * 1e-15
 
 
+def test_r_on_c_eff_against_the_clear_run():
+    """R_on C_eff of the sizing against the time constant of the cell's own clear from 20 mV, at ss_cold."""
+    figures = sized("ss_cold")
+    ratio = figures["clear_tau_ns"] / figures["r_on_c_eff_ns"]
+    print(f"ss_cold: clear run {figures['clear_tau_ns'] * 1e3:.1f} ps, R_on C_eff {figures['r_on_c_eff_ns'] * 1e3:.1f} ps, "
+          f"ratio {ratio:.3f}")
+    assert 0.8 < ratio < 1.2
+
+
 @pytest.mark.after_signoff
 def test_residue_against_the_clear_of_r_on_c_eff():
     """The centred run's end value, leaked to the clear and cleared for 0.975 ns through R_on C_eff.
 
     The residue goes as exp(-0.975 ns / (R_on C_eff)), so a band of a factor of 3 is 11% of R_on C_eff at
-    ss_cold on the cell of commit 9b8a02b, tighter than the clear's own departure from R_on C_eff.
+    ss_cold on the cell of commit 9b8a02b.
     """
     corner = "ss_cold"
     held, residue, time_constant = clear_figures(corner)
@@ -119,18 +128,36 @@ def test_residue_against_the_clear_of_r_on_c_eff():
     print(f"{corner}: residue {residue:.3f} mV on the schematic, {hand:.3f} mV from {held:.1f} mV through "
           f"R_on C_eff = {time_constant * 1e9:.3f} ns")
     if not 1 / 3 < residue / hand < 3:
-        pytest.xfail(f"listed miss: the residue is {residue / hand:.3g} times the hand figure, because the clear "
-                     "decays 1.3 times more slowly than R_on C_eff, and the exponent magnifies that")
+        pytest.xfail(f"listed miss: the residue is {residue / hand:.3g} times the hand figure. The sizing's clear "
+                     "run from the held value decays more slowly than R_on C_eff over its first time constants, "
+                     "because the switch's resistance rises with the voltage across it, and the bench adds a part "
+                     "that is even in the held value")
     assert 1 / 3 < residue / hand < 3
 
 
 @pytest.mark.after_signoff
-def test_clear_time_constant_against_r_on_c_eff():
-    """The clear's time constant, from the held value and the residue 0.975 ns later, against R_on C_eff.
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"])
+def test_residue_against_the_sizing(corner):
+    """The bench's residue against the sizing's, which clears the held value in a run of the cell."""
+    residue = signed_off("residue")[corner]
+    figures = sized(corner)
+    ratio = residue / figures["residue_mv"]
+    print(f"{corner}: residue {residue:.4f} mV on the schematic, sizing {figures['residue_mv']:.4f} mV "
+          f"(clear run {figures['clear_left_mv']:.4f} mV), ratio {ratio:.2f}")
+    if not 0.5 < ratio < 2:
+        pytest.xfail(f"listed miss: the bench's residue is {ratio:.3g} times the sizing's, because the sizing clears "
+                     "a set voltage from rest and holds only the part of the clear that is odd in it, while the "
+                     "bench clears after the pulse and adds a part that is even in the held value")
+    assert 0.5 < ratio < 2
 
-    The clear is slower than R_on C_eff, 1.33 times at ss_cold on the cell of commit 9b8a02b, for a cause that
-    is not yet separated. The band of 0.9 to 1.45 times holds that, and a halved or doubled R_on C_eff falls
-    outside it.
+
+@pytest.mark.after_signoff
+def test_clear_time_constant_against_r_on_c_eff():
+    """The bench's apparent time constant, from the held value and the residue 0.975 ns later, against R_on C_eff.
+
+    It was 1.33 times R_on C_eff at ss_cold on the cell of commit 9b8a02b. The sizing's clear runs show that the
+    cell's clear from a small voltage follows R_on C_eff, and that the held value of about 250 mV clears more
+    slowly at first. The band of 0.9 to 1.45 times holds that, and a halved or doubled R_on C_eff falls outside it.
     """
     corner = "ss_cold"
     held, residue, time_constant = clear_figures(corner)

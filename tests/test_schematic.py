@@ -68,10 +68,17 @@ def test_matching_case_passes(name, tiny):
     ("resistor", "R1 (line 8) is an ideal resistor"),
     ("b_source", "B1 (line 8) is an ideal behavioural source"),
     ("multiplier", "XMTAIL (line 4) carries the multiplier m=2"),
+    ("drain_source_swapped", "XMTAIL (line 4) connects VSS IBIAS TAIL VSS, where sizing.json has TAIL IBIAS VSS VSS"),
+    ("gate_wrong_net", "XMLP (line 5) connects YP YP VDD VDD, where sizing.json has YP G VDD VDD"),
+    ("ports_reordered", "where the order is VDD VSS RFP RFN LOP LON OUTP OUTN RST"),
+    ("pfet_for_nfet", "XMTAIL (line 4) is a sky130_fd_pr__pfet_01v8, where sizing.json has sky130_fd_pr__nfet_01v8"),
+    ("extra_parameter", "XMLP (line 5) sets ad=1, which sizing.json does not"),
+    ("nf_missing", "XMSW3 (line 6) has no nf"),
 ])
 def test_differing_case_fails(name, message, tiny):
     differences = case_differences(name, tiny)
     assert any(message in difference for difference in differences), differences
+    assert len(differences) == 1, differences
 
 
 @pytest.mark.parametrize("name, message", [

@@ -16,8 +16,8 @@ def plant_deck(case: dict) -> str:
     """The plant with the case's parameters, followed by the LO-only bench's own search."""
     values = {"offset_mv": case["offset_mv"], "gain_mv": case.get("gain_mv", SIZED_MV), "sized_mv": SIZED_MV,
               "noise_mv": case.get("noise_mv", 0), "rail_mv": case.get("rail_mv", 600),
-              "rail_power": case.get("rail_power", 6)}
-    text = PLANT.replace(".param offset_mv=60 gain_mv=1.25 sized_mv=1.25 noise_mv=0 rail_mv=600 rail_power=6",
+              "rail_power": case.get("rail_power", 6), "lo_mv": case.get("lo_mv", 0)}
+    text = PLANT.replace(".param offset_mv=60 gain_mv=1.25 sized_mv=1.25 noise_mv=0 rail_mv=600 rail_power=6 lo_mv=0",
                          ".param " + " ".join(f"{key}={value:g}" for key, value in values.items()))
     assert text != PLANT, "the plant's parameter line has changed"
 
@@ -30,7 +30,7 @@ def plant_deck(case: dict) -> str:
 
 
 def true_end(case: dict, code: float) -> float:
-    return case["offset_mv"] + case.get("gain_mv", SIZED_MV) * (code - 512)
+    return case["offset_mv"] + case.get("lo_mv", 0) + case.get("gain_mv", SIZED_MV) * (code - 512)
 
 
 @pytest.mark.parametrize("case", CASE_LIST, ids=[case["name"] for case in CASE_LIST])
@@ -68,6 +68,14 @@ def test_untrimmed_is_the_first_window(tmp_path):
     figures = trim.run(plant_deck(case), tmp_path)
     print(f"untrimmed {figures['untrimmed_mv']:.3f} mV against the plant's {case['offset_mv']} mV")
     assert figures["untrimmed_mv"] == pytest.approx(case["offset_mv"], abs=0.5)
+
+
+@pytest.mark.parametrize("lo_mv", [3.0, -3.0, 0.0])
+def test_lo_part_is_the_part_that_goes_with_the_lo(lo_mv, tmp_path):
+    case = {"offset_mv": 40, "lo_mv": lo_mv}
+    figures = trim.run(plant_deck(case), tmp_path)
+    print(f"LO part {figures['lo_part_mv']:+.4f} mV against the plant's {lo_mv:+g} mV, end {figures['end_mv']:+.3f} mV")
+    assert figures["lo_part_mv"] == pytest.approx(lo_mv, abs=0.01)
 
 
 @pytest.mark.parametrize("log, reason", [

@@ -19,9 +19,9 @@ XMCNN OUTN VCASN DN VSS sky130_fd_pr__nfet_01v8 L=0.3 W=33.18 nf=7
 """
 
 
-def record(end, cold, hot, untrimmed=-100.0, code=600, windows=3):
+def record(end, cold, hot, untrimmed=-100.0, code=600, windows=3, lo_part=0.4):
     return {"end_mv": end, "end_cold_mv": cold, "end_hot_mv": hot, "untrimmed_mv": untrimmed,
-            "trim_code": code, "trim_ua": (2 * code - 1023) * 0.0197, "lo_part_mv": 0.4, "windows": windows}
+            "trim_code": code, "trim_ua": (2 * code - 1023) * 0.0197, "lo_part_mv": lo_part, "windows": windows}
 
 
 # Numbers
@@ -126,9 +126,14 @@ def test_agree_without_a_value_fails(first, third):
 # Window formula
 
 def test_window_formula_against_the_sizing_figures():
-    step = trim_study.window_mv(2 * 28.709220539e-3, 119.51130491058673, 109.59616282733934)
-    print(f"  fine step {step:.4f} mV")
-    assert step == pytest.approx(1.28275267997389, rel=1e-6)
+    difference, tau, c_eff = 2 * 28.709220539e-9, 119.51130491058673e-9, 109.59616282733934e-15
+    # Integrate the leaky output by hand: a forward-Euler run of dv/dt = I/(2 C) - v/tau in 100000 steps
+    v, dt = 0.0, 5e-9 / 100000
+    for _ in range(100000):
+        v += (difference / (2 * c_eff) - v / tau) * dt
+    step = trim_study.window_mv(difference * 1e6, tau * 1e9, c_eff * 1e15)
+    print(f"  fine step {step:.5f} mV, hand integration {v * 1e3:.5f} mV")
+    assert step == pytest.approx(v * 1e3, rel=1e-4)
 
 
 def test_window_formula_without_leak_is_the_ideal_ramp():
@@ -248,13 +253,18 @@ def test_three_period_deck_needs_the_lo_sources():
 
 
 def test_drift_summary_ranges_in_both_orders():
-    early = {1: record(0.2, 0.0, 1.0, code=500, windows=2), 2: record(-0.2, -1.0, 0.0, code=640, windows=4)}
-    late = {1: record(0.2, 0.0, 1.0, code=640, windows=4), 2: record(-0.2, -1.0, 0.0, code=500, windows=2)}
+    early = {1: record(0.2, 0.0, 1.0, code=500, windows=2, lo_part=-0.3),
+             2: record(-0.2, -1.0, 0.0, code=640, windows=4, lo_part=0.9)}
+    late = {1: record(0.2, 0.0, 1.0, code=640, windows=4, lo_part=0.9),
+            2: record(-0.2, -1.0, 0.0, code=500, windows=2, lo_part=-0.3)}
     for records in (early, late):
         summary = trim_study.summarize_drift("tt", 27.0, records, code_step_mv=1.28)
-        print(f"  windows most {summary['windows_most']}, trim {summary['trim_ua_range']} µA")
+        print(f"  windows most {summary['windows_most']}, trim {summary['trim_ua_range']} µA, "
+              f"LO part {summary['lo_part_mv']}")
         assert summary["windows_most"] == 4
         assert summary["trim_ua_range"] == pytest.approx([(2 * 500 - 1023) * 0.0197, (2 * 640 - 1023) * 0.0197])
+        assert summary["lo_part_mv"]["range"] == pytest.approx([-0.3, 0.9])
+        assert summary["lo_part_mv"]["mean"] == pytest.approx(0.3)
 
 
 def test_comparison_on_record_is_not_judged_in_its_line():

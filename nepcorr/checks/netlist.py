@@ -3,11 +3,17 @@
 from __future__ import annotations
 
 import argparse
+import re
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from nepcorr import magic
+from nepcorr.primitives import DEFAULTS
+from nepcorr.primitives.rings import TAP_LAYERS
+
+TAP_LINE = re.compile(r"^NEPCORR TAP ([pn]):(.*)$", re.MULTILINE)
 
 
 class NetlistError(ValueError):
@@ -77,6 +83,57 @@ def compare_without_devices(schematic: Subcircuit, layout: Subcircuit) -> list[s
     return problems
 
 
+def tap_nodes(cell: str, build: Path, polarities: list[str]) -> dict[str, list[str]]:
+    """Names of the nodes that Magic traces from each polarity's tap paint in a built cell."""
+    mag = (Path(build) / "mag" / f"{cell}.mag").resolve()
+    if not mag.is_file():
+        raise magic.MagicError(f"{cell}: no layout at {mag}")
+    body = [f"    load {{{mag}}}", "    select top cell"]
+    for polarity in polarities:
+        layers = TAP_LAYERS[polarity]
+        # getnode complains on an empty selection, so ask it only when tap paint was selected
+        body += [
+            "    select clear",
+            f"    select area {layers['diffusion']},{layers['contact']}",
+            "    set nodes {}",
+            "    if {[llength [lindex [what -list] 0]]} {set nodes [getnode]}",
+            f"    puts \"NEPCORR TAP {polarity}: $nodes\"",
+        ]
+    with tempfile.TemporaryDirectory(prefix=f"nepcorr-taps-{cell}-") as scratch:
+        folder = Path(scratch)
+        script = folder / "taps.tcl"
+        script.write_text(magic.guarded("\n".join(body)))
+        log = magic.batch(f"taps {cell}", script, folder, Path(build) / "log" / f"{cell}.taps.log")
+    nodes = {polarity: words.split() for polarity, words in TAP_LINE.findall(log)}
+    missing = [polarity for polarity in polarities if polarity not in nodes]
+    if missing:
+        raise NetlistError(f"Magic reported no tap nodes for the {', '.join(missing)} ring")
+    return nodes
+
+
+def check_taps(cell: str, build: Path, rings: list) -> list[str]:
+    """Problems with the tap of each polarity: none drawn, missing from a ring's net, or on another net."""
+    polarities = sorted({ring.polarity for ring in rings})
+    if not polarities:
+        return []
+    nodes = tap_nodes(cell, build, polarities)
+    problems = []
+    for polarity in polarities:
+        nets = sorted({ring.net for ring in rings if ring.polarity == polarity})
+        found = nodes[polarity]
+        layers = "/".join(TAP_LAYERS[polarity][key] for key in ("diffusion", "contact"))
+        if not found:
+            problems.append(f"the layout holds no {polarity}-tap ({layers}) for its {' and '.join(nets)} ring")
+            continue
+        for net in nets:
+            if net not in found:
+                problems.append(f"no {polarity}-tap is on {net}")
+        stray = [node for node in found if node not in nets]
+        if stray:
+            problems.append(f"its {polarity}-tap is on {', '.join(stray)}, not on {' or '.join(nets)}")
+    return problems
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         description="Extract a cell without devices with Magic and match it against its schematic")
@@ -88,21 +145,27 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def check_cell(cell: str, build: Path) -> bool:
+    if cell not in DEFAULTS:
+        print(f"FAIL {cell}: no primitive of that name, so the taps it must hold are unknown")
+        return False
+    rings = DEFAULTS[cell]().tap_rings()
     schematic_path = build / "spice" / f"{cell}.spice"
     try:
         print(f"extracting {cell} with Magic", flush=True)
         extracted = magic.extract(cell, build)
         schematic = read_subcircuit(schematic_path.read_text(), cell)
         layout = read_subcircuit(extracted.read_text(), cell)
+        print(f"naming the tap nodes of {cell} with Magic", flush=True)
+        problems = compare_without_devices(schematic, layout) + check_taps(cell, build, rings)
     except (OSError, NetlistError, magic.MagicError) as error:
         print(f"FAIL {cell}: {error}")
         return False
-    problems = compare_without_devices(schematic, layout)
     for problem in problems:
         print(f"FAIL {cell}: {problem}")
     if problems:
         return False
-    print(f"PASS {cell}: ports {' '.join(layout.ports)} match, and neither view holds a device")
+    taps = "".join(f", its {ring.polarity}-tap is on {ring.net}" for ring in rings)
+    print(f"PASS {cell}: ports {' '.join(layout.ports)} match{taps}, and neither view holds a device")
     return True
 
 

@@ -30,6 +30,7 @@ METALS = [
 ]
 
 SUPPLY = {"p": "VSS", "n": "VDD"}
+POLARITIES = ("p", "n")
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -64,6 +65,26 @@ class Ring:
 class Result:
     lines: list[str]
     failed: bool
+
+
+def read_target(argument: str) -> tuple[Path, dict[str, int]]:
+    """Split GDS=RINGS into the path and the count of rings of each polarity."""
+    path, equals, rings = argument.rpartition("=")
+    if not equals:
+        raise LayoutError("no ring expectation given (write GDS=p, GDS=p,n or GDS=none, "
+                          "as python -m nepcorr list --rings prints it)")
+    if not path:
+        raise LayoutError("no GDS path before the =")
+    if rings == "none":
+        return Path(path), {polarity: 0 for polarity in POLARITIES}
+    words = rings.split(",")
+    if any(word not in POLARITIES for word in words):
+        raise LayoutError(f"can't read the ring expectation {rings!r} (write p, n, p,n or none)")
+    return Path(path), {polarity: words.count(polarity) for polarity in POLARITIES}
+
+
+def plural(count: int, noun: str) -> str:
+    return f"{count} {noun}{'' if count == 1 else 's'}"
 
 
 def um(value: int, dbu: float) -> str:
@@ -278,8 +299,23 @@ def check_diffusions(layout: db.Layout, top: db.Cell, rings: list[Ring]) -> list
     return found
 
 
-def check_file(path: Path) -> Result:
-    """Check one GDS and return its report lines, the summary last."""
+def check_counts(cell: str, rings: list[Ring], expected: dict[str, int]) -> list[str]:
+    """Compare the rings of each polarity with the count that the cell's primitive draws."""
+    counts = {polarity: sum(ring.polarity == polarity for ring in rings) for polarity in POLARITIES}
+    held = " and ".join(plural(counts[polarity], f"{polarity}-tap ring") for polarity in POLARITIES)
+    wrong = [polarity for polarity in POLARITIES if counts[polarity] != expected[polarity]]
+    if not wrong:
+        return [f"PASS {cell}: holds {held}, as expected"]
+    lines = []
+    for polarity in wrong:
+        want = expected[polarity]
+        lines.append(f"FAIL {cell}: holds {plural(counts[polarity], f'{polarity}-tap ring')}, "
+                     f"but {want} {'is' if want == 1 else 'are'} expected")
+    return lines
+
+
+def check_file(path: Path, expected: dict[str, int]) -> Result:
+    """Check one GDS against the rings it must hold and return its report lines, the summary last."""
     path = Path(path)
     try:
         layout, top = load(path)
@@ -310,11 +346,15 @@ def check_file(path: Path) -> Result:
         else:
             lines.append(f"PASS {cell}: {text}")
 
-    if not rings and not diffusions:
-        lines.append(f"PASS {path} ({cell}): holds no tap ring and no active device")
+    # Fewer rings than drawn means a lost ring, more means the GDS is not the primitive's own
+    for line in check_counts(cell, rings, expected):
+        failures += line.startswith("FAIL")
+        lines.append(line)
+
+    if not rings and not diffusions and not failures:
+        lines.append(f"PASS {path} ({cell}): holds no tap ring and no active device, as expected")
         return Result(lines, False)
-    counted = f"{len(rings)} ring{'s' if len(rings) != 1 else ''}, " \
-              f"{len(diffusions)} MOS diffusion{'s' if len(diffusions) != 1 else ''}"
+    counted = f"{plural(len(rings), 'ring')}, {plural(len(diffusions), 'MOS diffusion')}"
     if failures:
         lines.append(f"FAIL {path} ({cell}): {failures} problem{'s' if failures != 1 else ''} in {counted}")
     else:
@@ -324,16 +364,24 @@ def check_file(path: Path) -> Result:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
-        description="Check that every tap ring in a GDS is closed, contacted up to met1 and on its "
-                    "supply, and that every MOS diffusion sits inside a ring of its polarity")
-    parser.add_argument("gds", nargs="*", type=Path, metavar="GDS")
+        description="Check that a GDS holds the tap rings its primitive draws, that every ring is "
+                    "closed, contacted up to met1 and on its supply, and that every MOS diffusion "
+                    "sits inside a ring of its polarity")
+    parser.add_argument("gds", nargs="*", metavar="GDS=RINGS",
+                        help="a GDS and the rings it must hold: p, n, p,n (one of each) or none")
     args = parser.parse_args(argv)
     if not args.gds:
         print("FAIL no GDS file given, so nothing was checked")
         return 1
     failed = False
-    for path in args.gds:
-        result = check_file(path)
+    for argument in args.gds:
+        try:
+            path, expected = read_target(argument)
+        except LayoutError as error:
+            print(f"FAIL {argument}: {error}", flush=True)
+            failed = True
+            continue
+        result = check_file(path, expected)
         for line in result.lines:
             print(line, flush=True)
         failed = failed or result.failed

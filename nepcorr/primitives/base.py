@@ -74,6 +74,13 @@ class Primitive:
     def spice_body(self) -> list[str]:
         raise NotImplementedError
 
+    def tap_rings(self) -> list:
+        """The TapRing objects that the cell draws, in drawing order."""
+        return []
+
+    def tap_polarities(self) -> list[str]:
+        return [ring.polarity for ring in self.tap_rings()]
+
     @property
     def footprint_um2(self) -> float:
         box = self.bbox()

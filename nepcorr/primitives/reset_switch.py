@@ -104,6 +104,9 @@ class ResetSwitch(Primitive):
         supplies = [BODY[half.kind] for half, _ in self.halves]
         return ["A", "B", "CLK", "CLKB", *sorted(supplies)]
 
+    def tap_rings(self) -> list[TapRing]:
+        return [half.ring for half, _ in self.halves]
+
     def bbox(self) -> Rect:
         box = None
         for half, dx in self.halves:

@@ -100,6 +100,9 @@ class RingPrimitive(Primitive):
     def ports(self) -> list[str]:
         return [self.ring.net]
 
+    def tap_rings(self) -> list[TapRing]:
+        return [self.ring]
+
     def bbox(self) -> Rect:
         return self.ring.outline()
 

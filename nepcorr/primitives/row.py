@@ -245,6 +245,9 @@ class RowPrimitive(Primitive):
     def layout_plan(self) -> tuple[list[Finger], list[str], list[str]]:
         raise NotImplementedError
 
+    def tap_rings(self) -> list[TapRing]:
+        return [] if self.ring is None else [self.ring]
+
     def bbox(self) -> Rect:
         if self.ring is not None:
             return self.ring.outline()

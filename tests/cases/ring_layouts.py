@@ -1,8 +1,9 @@
-"""Small GDS layouts for the guard-ring check
+"""Generator of small GDS layouts for the guard-ring check
 
 Each case draws one cell into FOLDER/CASE.gds with klayout.db. The rings are drawn as
 Magic writes them: four tap, li1 and met1 bands that overlap at the corners, with licon
 and mcon along each side clear of the corners, and a met1 label with its pin shape.
+RINGS gives the rings that each case was drawn to hold, as the check takes them.
 
     python tests/cases/ring_layouts.py FOLDER [CASE ...]
 """
@@ -105,7 +106,7 @@ def cuts_along(band: tuple) -> list[tuple]:
 
 def ring(d: Drawing, polarity: str = "p", labels=("VSS",), contacts: bool = True,
          missing_side: int | None = None, abut: bool = False, label_layer=MET1,
-         nwell: bool = True) -> None:
+         nwell: bool = True, tap: bool = True) -> None:
     """A tap ring round INNER with licon, li1, mcon and met1, and its labels."""
     implant = PSDM if polarity == "p" else NSDM
     x0, y0, x1, y1 = centre_line()
@@ -113,10 +114,11 @@ def ring(d: Drawing, polarity: str = "p", labels=("VSS",), contacts: bool = True
         s = TAP_HALF + NWELL_SURROUND
         d.box(NWELL, x0 - s, y0 - s, x1 + s, y1 + s)
     keep = [i for i in range(4) if i != missing_side]
-    tap = bands(TAP_HALF, abut=abut)
+    tap_bands = bands(TAP_HALF, abut=abut)
     for i in keep:
-        d.box(TAP, *tap[i])
-        d.box(LI1, *tap[i])
+        if tap:
+            d.box(TAP, *tap_bands[i])
+        d.box(LI1, *tap_bands[i])
     implant_bands = bands(TAP_HALF + IMPLANT_SURROUND, abut=abut)
     for i in keep:
         d.box(implant, *implant_bands[i])
@@ -191,6 +193,10 @@ def ptap_two_supplies(d):
     ring(d, "p", ("VSS", "VDD"))
 
 
+def ptap_no_tap(d):
+    ring(d, "p", ("VSS",), tap=False)
+
+
 def ntap_outside_nwell(d):
     ring(d, "n", ("VDD",), nwell=False)
 
@@ -229,8 +235,8 @@ def empty(d):
 
 DRAWN = {f.__name__: f for f in (
     ptap_vss, ntap_vdd, ptap_abutting, ptap_label_on_met2, ptap_open, ptap_no_contacts,
-    ptap_labelled_vdd, ntap_labelled_vss, ptap_no_label, ptap_two_supplies, ntap_outside_nwell,
-    nmos_outside_ring, pmos_in_ptap, nmos_in_ptap, pmos_in_ntap, no_devices, empty,
+    ptap_labelled_vdd, ntap_labelled_vss, ptap_no_label, ptap_two_supplies, ptap_no_tap,
+    ntap_outside_nwell, nmos_outside_ring, pmos_in_ptap, nmos_in_ptap, pmos_in_ntap, no_devices, empty,
 )}
 
 
@@ -260,6 +266,16 @@ def truncated(folder: Path) -> Path:
 FILES = {"no_cell": no_cell, "garbled": garbled, "truncated": truncated}
 CASES = list(DRAWN) + list(FILES)
 
+# Rings that each case was drawn to hold
+RINGS = {case: "p" for case in CASES}
+RINGS.update({case: "n" for case in ("ntap_vdd", "ntap_labelled_vss", "ntap_outside_nwell", "pmos_in_ntap")})
+RINGS.update({case: "none" for case in ("no_devices", "empty", "no_cell", "garbled")})
+
+
+def target(name: str, path: Path) -> str:
+    """The check's argument for a written case: its path and its rings."""
+    return f"{path}={RINGS[name]}"
+
 
 def write_case(name: str, folder: Path) -> Path:
     folder = Path(folder)
@@ -279,4 +295,4 @@ if __name__ == "__main__":
     if len(sys.argv) < 2:
         sys.exit("usage: ring_layouts.py FOLDER [CASE ...]")
     for case, written in write(Path(sys.argv[1]), sys.argv[2:]).items():
-        print(f"wrote {case}: {written}")
+        print(f"wrote {case}: {target(case, written)}")

@@ -75,13 +75,13 @@ With cascodes each unit is a stack of four fingers (S, mirror, inner node, casco
 
 A finger must carry two met2 tracks, so W / `fingers` must be at least 0.66 um (1.32 um for the default two fingers) and must fall on the 0.01 um grid.
 
-At tt and 27 °C, with CLK at 1.8 V and both ends at 1.2 V, the default switch has an on-resistance of 2266 ohm in ngspice and 2152 ohm by the closed-form triode model of `nepcorr.analysis.switch`, which reads every figure from the kit's model cards. The PMOS half carries all of it there, because the NMOS has only 0.6 V of gate drive against a threshold of 0.92 V with its body 1.2 V below the source. `tests/test_switch_ron.py` holds the two within 25% and shows that a switch of half the width falls outside that band in both directions.
+At tt and 27 °C, with CLK at 1.8 V and both ends at 1.2 V, the default switch has an on-resistance of 2266 ohm in ngspice and 2152 ohm by the closed-form triode model of `nepcorr.analysis.switch`, which reads every figure from the kit's model cards (`tests/test_switch_ron.py` at commit 5782746). The PMOS half carries all of it there, because the NMOS has only 0.6 V of gate drive against a threshold of 0.92 V with its body 1.2 V below the source. `tests/test_switch_ron.py` holds the two within 25% and shows that a switch of half the width falls outside that band in both directions.
 
 ### MiM capacitor array
 
 `MimArray(w=4.0, l=4.0, columns=2, rows=2, anti_parallel=True)` places unit `sky130_fd_pr__cap_mim_m3_1` capacitors, each drawn by the kit's generator, in an array that is routed on met4. With `anti_parallel=True` each unit is in the same half as its mirror image through the array's centre, and the two halves are joined top to bottom plate the opposite way round, so the floating capacitor between A and B looks the same from both ports and both halves share one centroid. The unit count must then be a multiple of 4. With `anti_parallel=False` every top plate is on A.
 
-The kit's figures of 2 fF/um2 and 0.19 fF/um give 35.0 fF for each default unit and 140.2 fF between A and B, and ngspice reads 137.8 fF at tt. Extraction adds about 11 fF of wiring between A and B. Units sit 1.14 um apart, which the capm-to-met3 spacing of 1.34 um sets. The ports A and B are labelled on met4.
+The kit's figures of 2 fF/um2 and 0.19 fF/um give 35.0 fF for each default unit and 140.2 fF between A and B, and ngspice reads 137.8 fF at tt (`tests/test_mim_array.py` at commit 5782746). Magic's extraction of the default cell with coupling capacitance (`extract all`, then `ext2spice cthresh 0`, at the same commit) adds 11.0 fF of wiring between A and B. Units sit 1.14 um apart, which the capm-to-met3 spacing of 1.34 um sets. The ports A and B are labelled on met4.
 
 ### Guard rings
 
@@ -95,7 +95,7 @@ With `ring=False` a pair, quad or mirror has no body tap and no body label. Such
 
 ## Sizing
 
-The correlator is sized by code. `make sizing` runs `python -m nepcorr.sizing`, which picks every device size from the gm/ID tables at tt, simulates the cell in ngspice at the five corners of the specification, moves C_int, the reset switch, the trim DAC's unit current, the gain of the CMFB's fast loop and the tail and bleed ratios toward their budgets, and repeats for up to seven passes. A final pass adds 30 mismatch seeds at each corner. It prints the devices and one table for each corner, says on its own line every budget that does not close, and writes `build/sizing.json`, from which the schematic takes its sizes. It takes about three minutes on eight cores. `doc/sizing.rst` explains each choice and holds the tables of a named run.
+The correlator is sized by code. `make sizing` runs `python -m nepcorr.sizing`, which picks every device size from the gm/ID tables at tt, simulates the cell in ngspice at the five corners of the specification, moves C_int, the reset switch, the trim DAC's unit current, the gain of the CMFB's fast loop and the tail and bleed ratios toward their budgets, and repeats for up to seven passes. A final pass adds 30 mismatch seeds at each corner. It prints the devices and one table for each corner, says on its own line every budget that does not close, and writes `build/sizing.json`, from which the schematic takes its sizes. It took 56 s on eight cores for the run that `doc/sizing.rst` quotes, which closed every budget in its first pass. `doc/sizing.rst` explains each choice and holds the tables of a named run.
 
 | module | contents |
 | --- | --- |
@@ -150,12 +150,12 @@ The multiplier gain comes from four runs with 10 mV DC inputs on RF and LO in al
 | check | command | what it shows |
 | --- | --- | --- |
 | sign-off | `signoff run signoff/nepcorr.toml` | DRC in Magic's and KLayout's full rules, LVS, extraction, the specification rows and the planted faults |
-| guard rings | `make check-rings` | every tap ring is a closed loop of tap with contacts up to met1, on VSS (p-tap) or VDD (n-tap), and every MOS diffusion sits inside a ring of its polarity |
-| deviceless LVS | `make check-empty-lvs` | each ring's extracted ports match its schematic and neither view holds a device, because `signoff`'s LVS refuses a schematic without devices |
+| guard rings | `make check-rings` | each cell holds exactly the tap rings that its primitive draws, every tap ring is a closed loop of tap with contacts up to met1, on VSS (p-tap) or VDD (n-tap), and every MOS diffusion sits inside a ring of its polarity |
+| deviceless LVS | `make check-empty-lvs` | each ring's extracted ports match its schematic, Magic traces its tap to the ring's supply port, and neither view holds a device, because `signoff`'s LVS refuses a schematic without devices |
 | unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance, the MiM capacitance, the gm/ID tables, the pulse and the sizing code with its hand comparisons, the schematic and its netlist against the sizing, the benches' include, the `op` bench's decay fit, headroom and bias margin on plants and against the sizing at tt, the trim search on model plants, the trim studies' statistics, the integral check on synthetic waveforms with a rectangular product against its closed form, the pulse bench on a behavioural plant with cases just past each of its rows, the pulse bench's search against the `lo_only` one, and the integral check's pulses on the schematic at every corner |
 | figures | `.venv/bin/python -m pytest -m after_signoff` | each footprint against sign-off's `area_um2`, and the pulse bench's peak (tt, ss_hot), residue (ss_cold), supply and gain (tt) against the sizing |
 
-The guard-ring check is `nepcorr/checks/rings.py`, in KLayout Python. It runs under `$PYTHON_EXE`, so set that to a Python with the `klayout` module. It prints one line for each ring and each MOS diffusion that it found, and fails on a missing or unreadable GDS.
+The guard-ring check is `nepcorr/checks/rings.py`, in KLayout Python. It runs under `$PYTHON_EXE`, so set that to a Python with the `klayout` module. Each argument names a GDS and the rings that it must hold, as `python -m nepcorr list --rings --gds build/gds` prints them (for example `build/gds/reset_switch.gds=p,n` or `build/gds/mim_array.gds=none`). It prints one line for each ring and each MOS diffusion that it found and one for the count of rings, and fails on a missing or unreadable GDS, an argument without its rings, and a cell that holds more or fewer rings of either polarity than its primitive draws.
 
 Sign-off plants each of the faults below in a copy of the project and its build.
 
