@@ -389,8 +389,8 @@ An audit of the project's checks at commit bd10e79 made a one-line change to eac
    * - K4
      - The sizing's residue had no second source. Doubling R_on·C_eff in its formula passed every test.
      - moderate
-     - The sizing runs the cell's own clear from a set differential voltage, RST rising as in the benches. From 20 mV it reads the clear's time constant beside R_on·C_eff. From each corner's held value it takes the part of the residue that is odd in that value, which is now the residue's clear term in place of the formula. The runs show why the formula fell short. The clear from 20 mV follows R_on·C_eff, but from the held value of about 250 mV it is slower at first, because the switch's resistance rises with the voltage across it.
-     - Covered. ``tests/test_pulse_figures.py`` holds R_on·C_eff within 20% of the clear run at ss_cold (0.100 ns against 0.094 ns). With R_on·C_eff doubled in a copy of ``nepcorr/sizing.py``, its ratio reads 0.47 and the test fails. ``tests/test_cellsim.py`` holds the clear run at tt within 20% of R_on of the switch alone times C_eff of the AC run. The bench's residue lies 0.99 to 1.84 times the sizing's at four corners and 2.09 times at ss_cold, a listed miss, because the bench clears after the pulse and adds a part that is even in the held value.
+     - The sizing runs the cell's own clear from a set differential voltage, RST rising as in the benches. From 20 mV it reads the clear's time constant beside R_on·C_eff. From each corner's held value it takes the part of the residue that is odd in that value, which is now the residue's clear term in place of the formula. The clear from 20 mV follows R_on·C_eff, but from the held value of about 250 mV it is slower at first, for a cause not yet separated (the switch's own resistance falls with the voltage across it), so the formula left a quarter of the cell's residue at ss_cold.
+     - Covered. ``tests/test_pulse_figures.py`` holds R_on·C_eff within 20% of the clear run at ss_cold (0.100 ns against 0.094 ns in ``make sizing`` at commit 6483a54). With R_on·C_eff doubled in a copy of ``nepcorr/sizing.py``, its ratio reads 0.47 and the test fails. ``tests/test_cellsim.py`` holds the clear run at tt within 20% of R_on of the switch alone times C_eff of the AC run. The bench's residue (``signoff run`` at commit 9b8a02b, on the same cell) lies 0.99 to 1.84 times the sizing's at four corners and 2.09 times at ss_cold, a listed miss, because the bench clears after the pulse and adds a part that is even in the held value.
    * - K5
      - ``make mc`` printed that the row missed its 10 mV and exited 0.
      - moderate

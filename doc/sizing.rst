@@ -3,7 +3,7 @@ Sizing of the correlator
 
 The correlator cell is sized by code. The sizing takes each device size from gm/ID tables of the kit's 1.8 V FETs at tt, writes the cell as a netlist, and simulates it in ngspice at the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, each with its own passive corner). It then moves C_int, the reset switch, the trim DAC's coarse current, the sink ratio of the CMFB's fast loop, the tail's finger count and the bleed mirror's ratio toward their budgets, and repeats until nothing moves. A final pass adds 30 mismatch seeds at each corner. The schematic takes its sizes from the result.
 
-Every figure of the cell in this guide comes from one run, ``make sizing`` at commit 9b8a02b, and each section names that run again where it quotes figures. The study core's figures, quoted for comparison, are the plan's. The schematic drawn from this run and its benches check the same figures on the drawn cell (design review, section Pulse bench on the schematic).
+Every figure of the cell in this guide comes from one run, ``make sizing`` at commit 6483a54, and each section names that run again where it quotes figures. That run gave the same sizes and the same figures as the run at commit 9b8a02b, which the schematic's benches were run on, apart from the clear of the outputs, which it added, and the residue that it now takes from that clear (see `Reset switch`_). The study core's figures, quoted for comparison, are the plan's. The schematic drawn from this run and its benches check the same figures on the drawn cell (design review, section Pulse bench on the schematic).
 
 Running the sizing
 ------------------
@@ -56,7 +56,7 @@ This runs ``python -m nepcorr.gmid sweep --out nepcorr/tables`` and writes one C
 Sized values
 ------------
 
-The sizes below are those of the run of ``make sizing`` at commit 9b8a02b, read from the ``devices`` and ``capacitors`` entries of its json. Sizes do not change with the corner.
+The sizes below are those of the run of ``make sizing`` at commit 6483a54, read from the ``devices`` and ``capacitors`` entries of its json. Sizes do not change with the corner.
 
 Devices
 ~~~~~~~
@@ -214,12 +214,12 @@ Both capacitors are MiM capacitors of the mim_array primitive. They are the two 
      - OUTN to OUTP
      - 2.79 by 2.79
 
-In the run at commit 9b8a02b, C_int (both halves together) was 34.6 fF at tt, 41.1 fF at ss_cold and ss_hot (high MiM corner) and 28.8 fF at ff_cold and ff_hot (low MiM corner). No other capacitor is placed on the outputs, because both loops of the CMFB are compensated on nodes that carry the common mode only (see `CMFB`_).
+In the run at commit 6483a54, C_int (both halves together) was 34.6 fF at tt, 41.1 fF at ss_cold and ss_hot (high MiM corner) and 28.8 fF at ff_cold and ff_hot (low MiM corner). No other capacitor is placed on the outputs, because both loops of the CMFB are compensated on nodes that carry the common mode only (see `CMFB`_).
 
 Currents
 ~~~~~~~~
 
-The measured currents below are those that ``make sizing`` printed at commit 9b8a02b, as the range over the five corners with tt in parentheses. The design values are set by the sizes.
+The measured currents below are those that ``make sizing`` printed at commit 6483a54, as the range over the five corners with tt in parentheses. The design values are set by the sizes.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ The supply by branch counts the PMOS sources at VDD and the NMOS drains at VDD, 
 Bias nodes
 ~~~~~~~~~~
 
-Every bias node of the cell is printed at every corner with its distance from the nearer rail. The figures are those of ``make sizing`` at commit 9b8a02b, in volts.
+Every bias node of the cell is printed at every corner with its distance from the nearer rail. The figures are those of ``make sizing`` at commit 6483a54, in volts.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +370,7 @@ Design choices
 Pulse
 ~~~~~
 
-tau_m is chosen to maximise the pulse's energy within 1 to 3 GHz while its half-power band stays inside that range. In the run at commit 9b8a02b this gave tau_m = 0.468 ns, a half-power band of 1.053 to 2.460 GHz and 89.7% of the energy within 1 to 3 GHz. At 144 mV p-p the correlation integral of two synchronized pulses is 1.738e-12 V²s.
+tau_m is chosen to maximise the pulse's energy within 1 to 3 GHz while its half-power band stays inside that range. In the run at commit 6483a54 this gave tau_m = 0.468 ns, a half-power band of 1.053 to 2.460 GHz and 89.7% of the energy within 1 to 3 GHz. At 144 mV p-p the correlation integral of two synchronized pulses is 1.738e-12 V²s.
 
 Multiplier gain
 ~~~~~~~~~~~~~~~
@@ -394,7 +394,7 @@ The corner tables print four more forms of K for comparison.
    * - tables
      - gm_RF·dgm_LO/dI_pair from the gm/ID tables at the cell's bias.
 
-The table gives them for the run at commit 9b8a02b, in mA/V², with the voltage at which the outputs were held.
+The table gives them for the run at commit 6483a54, in mA/V², with the voltage at which the outputs were held.
 
 .. list-table::
    :header-rows: 1
@@ -452,12 +452,12 @@ IBIAS (50 uA) enters 2 reference fingers, so each IBIAS finger of 5.04/0.5 um ca
 
 The bleeds are 26 fingers a side of a PMOS cascode mirror whose cascode gates are tied to VSS. Besides the tail's half less the quad current, they supply the sinks of the CMFB's fast loop, so the finger count is 23 plus the sink's balance current in 25 uA fingers (66.0 uA, rounded to 3). The mirror's master is fed by an NMOS slave of the IBIAS mirror (MNBLEED), and that slave is scaled by 1.024 so that the bleed at tt is half the tail less 125 uA plus the sink's 66.0 uA. The quad current is the difference of large currents (the tail's half and the sink against the bleed), so small errors in any of the mirrors move it by a large share. The loop sets the tail count and the slave's scale together.
 
-In the run at commit 9b8a02b the bleed at tt was 644 uA, on its target, but the sinks carried 60.2 uA rather than 66.0 uA, so the quad current was 119.1 uA a side.
+In the run at commit 6483a54 the bleed at tt was 644 uA, on its target, but the sinks carried 60.2 uA rather than 66.0 uA, so the quad current was 119.1 uA a side.
 
 RF pair
 ~~~~~~~
 
-The RF pair (22.6/0.15 um, 5 fingers) is sized at a gm/ID of 8. This is low enough that its VGS leaves the pair's VDS above the tail's. In the run at commit 9b8a02b the quad source node was at 0.588 V and the tail node at 0.269 V at tt, which leaves the pair about 0.32 V of VDS. The RF pair and the tail share the room between the quad source node and VSS, so they trade headroom when the RF common mode moves. The sizing therefore prints the least VDS - VDSAT and the quad current with the RF common mode 50 mV low and high. In this run the quad current moved by only 1.6 to 3.2 uA a side over that range, because the fast CMFB loop adjusts its sinks at the quad sources to hold the output common mode.
+The RF pair (22.6/0.15 um, 5 fingers) is sized at a gm/ID of 8. This is low enough that its VGS leaves the pair's VDS above the tail's. In the run at commit 6483a54 the quad source node was at 0.588 V and the tail node at 0.269 V at tt, which leaves the pair about 0.32 V of VDS. The RF pair and the tail share the room between the quad source node and VSS, so they trade headroom when the RF common mode moves. The sizing therefore prints the least VDS - VDSAT and the quad current with the RF common mode 50 mV low and high. In this run the quad current moved by only 1.6 to 3.2 uA a side over that range, because the fast CMFB loop adjusts its sinks at the quad sources to hold the output common mode.
 
 Quad
 ~~~~
@@ -469,17 +469,17 @@ LO common mode and VCASN
 
 The LO common mode is 1.40 V, where the plan's study core used 1.50 V. VCASN is made by a PMOS in triode with its gate at VSS (MBCASN, 2.12/0.5 um), fed 25 uA by an IBIAS slave, and aimed at 1.675 V at tt. The NMOS cascodes' width (33.18/0.3 um, 7 fingers) is solved so that the quad keeps its VDS target of 0.22 V under that gate voltage. The json's notes give the resulting cascode VGS as 0.885 V over a quad drain of 0.790 V.
 
-This answers the design review, finding V1, where the study core's cascode gate sat above the supply. In the run at commit 9b8a02b VCASN was 1.651 to 1.678 V (1.663 V at tt), and every bias node lay at least 0.1 V inside the rails at every corner. The least distance for each corner was 137 mV (tt), 133 mV (ss_cold), 149 mV (ss_hot), 122 mV (ff_cold) and 136 mV (ff_hot), each at VCASN.
+This answers the design review, finding V1, where the study core's cascode gate sat above the supply. In the run at commit 6483a54 VCASN was 1.651 to 1.678 V (1.663 V at tt), and every bias node lay at least 0.1 V inside the rails at every corner. The least distance for each corner was 137 mV (tt), 133 mV (ss_cold), 149 mV (ss_hot), 122 mV (ff_cold) and 136 mV (ff_hot), each at VCASN.
 
 Loads and PMOS cascodes
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The loads (33.92/0.5 um, 5 fingers) are sized at a gm/ID of 8 with a VSD target of 0.335 V. They carry the quad current less half of the trim DAC's current, which enters the loads' drains. The PMOS cascodes (69.8/0.3 um, 14 fingers) are sized at a gm/ID of 12, which keeps them in saturation with the RF common mode 50 mV low. The VSD target was 0.35 V in the earlier design, and it was lowered so that the PMOS cascodes keep 50 mV of headroom with the RF common mode 50 mV low at ss_hot. With the RF common mode 50 mV low at ss_hot, the run at commit 9b8a02b gave a least VDS - VDSAT of 62 mV over all devices, in MTAIL, so the cascodes kept more than that. VCASP comes from a diode-connected PMOS (MBCASP, 1.64/0.5 um) fed 25 uA and sized so that its VSG equals the cascode's VSG plus the load's VSD target. The json's notes give the VCASP target as 0.374 V.
+The loads (33.92/0.5 um, 5 fingers) are sized at a gm/ID of 8 with a VSD target of 0.335 V. They carry the quad current less half of the trim DAC's current, which enters the loads' drains. The PMOS cascodes (69.8/0.3 um, 14 fingers) are sized at a gm/ID of 12, which keeps them in saturation with the RF common mode 50 mV low. The VSD target was 0.35 V in the earlier design, and it was lowered so that the PMOS cascodes keep 50 mV of headroom with the RF common mode 50 mV low at ss_hot. With the RF common mode 50 mV low at ss_hot, the run at commit 6483a54 gave a least VDS - VDSAT of 62 mV over all devices, in MTAIL, so the cascodes kept more than that. VCASP comes from a diode-connected PMOS (MBCASP, 1.64/0.5 um) fed 25 uA and sized so that its VSG equals the cascode's VSG plus the load's VSD target. The json's notes give the VCASP target as 0.374 V.
 
 CMFB
 ~~~~
 
-The CMFB holds the outputs' common mode at VCM with two loops, and neither has a capacitor. The earlier design compensated one loop with MiM capacitors from G to each output (CCP and CCN). G is a ground for the differential signal, so those capacitors integrated the signal too, and they held most of C_eff. Both loops now act on nodes that carry the common mode only, and C_eff fell to 60.3 to 75.8 fF in the run at commit 9b8a02b.
+The CMFB holds the outputs' common mode at VCM with two loops, and neither has a capacitor. The earlier design compensated one loop with MiM capacitors from G to each output (CCP and CCN). G is a ground for the differential signal, so those capacitors integrated the signal too, and they held most of C_eff. Both loops now act on nodes that carry the common mode only, and C_eff fell to 60.3 to 75.8 fF in the run at commit 6483a54.
 
 The slow loop is the triode CMFB into G. Two triode NMOS sense the outputs (MTRP and MTRN, gates at OUTP and OUTN) and two carry the reference (MTRC1 and MTRC2, gates at VCM). Each is one finger of 0.43/0.3 um, so the outputs see little gate capacitance. Each pair sits under a common-gate NMOS at VBCM (MCMA over the sensed pair, MCMB over the reference pair). VBCM comes from a replica of the sensed branch (MPBCM, MCMR and MTRR, whose two triode fingers sit at VCM), fed from the bleed mirror. At balance each pair carries 25 uA. A PMOS mirror of 4 to 1 (MPMA of 4 fingers as the diode at CMA, MPMB of 1) copies a quarter of the sensed current into G, so that the fast loop sets the step response. The diode-connected PMOS at G (MPMG) takes the rest of the reference pair's current, 18.75 uA at balance, and is the master of the loads. Its width is chosen so that its VSG at 18.75 uA equals the loads' VSG of 1.167 V.
 
@@ -487,14 +487,14 @@ The fast loop is a differential pair against VCM. MFS1 and MFS2 (gates at OUTP a
 
 The sinks are placed at the quad sources because, with the LO at rest, a quad pair splits its source current evenly between the outputs. They therefore move the common mode only, and their noise and mismatch reach the outputs as common mode. During the LO pulse they are steered as the RF pair's current is. The bleeds carry the sinks' current too (see `Tail and bleeds`_). Every mirror of the fast loop is at L = 0.15 um, to keep its poles high above the loop's crossing. CF and NF are bias nodes of the fast loop and are reported with the others.
 
-The fast loop sets the step response and carries most of the loop's gain at DC. Its gain is set by the sink ratio (``fast_sink_ratio``), the width of MNSA and MNSB over that of MNF, and this ratio is the knob that the sizing loop moves for the overshoot. It was 2.639 in the run at commit 9b8a02b (1.69 against 0.64 um), so each sink carries 66.0 uA at balance.
+The fast loop sets the step response and carries most of the loop's gain at DC. Its gain is set by the sink ratio (``fast_sink_ratio``), the width of MNSA and MNSB over that of MNF, and this ratio is the knob that the sizing loop moves for the overshoot. It was 2.639 in the run at commit 6483a54 (1.69 against 0.64 um), so each sink carries 66.0 uA at balance.
 
 The plan's parts table (the plan, section The correlator) lists no compensation capacitors, and the CMFB part again holds transistors only. It has 19 of them, and the 3 of the VBCM replica are counted among the bias branches.
 
 Common-mode step
 ~~~~~~~~~~~~~~~~
 
-The common-mode loop is checked with a current step. With RST asserted, so that the outputs' difference is held, and 10 fF on each output, 5 uA is stepped into each output at 3 ns. The shift is the common mode's mean over 25 to 28 ns less its value at 2.9 ns. The overshoot is the common mode's peak above that mean, as a fraction of the shift. It must lie within 0.15 to 0.30 at every corner. The table gives both at every corner in the run at commit 9b8a02b. The common mode did not fall below its start at any corner.
+The common-mode loop is checked with a current step. With RST asserted, so that the outputs' difference is held, and 10 fF on each output, 5 uA is stepped into each output at 3 ns. The shift is the common mode's mean over 25 to 28 ns less its value at 2.9 ns. The overshoot is the common mode's peak above that mean, as a fraction of the shift. It must lie within 0.15 to 0.30 at every corner. The table gives both at every corner in the run at commit 6483a54. The common mode did not fall below its start at any corner.
 
 .. list-table::
    :header-rows: 1
@@ -553,14 +553,16 @@ The sizing prints the waveform at the corner of the largest overshoot, which was
 C_int
 ~~~~~
 
-C_int is adjusted by the loop. When the worst corner's leaky peak gives a margin outside 1.4 to 1.7 over 100 mV, the loop rescales the side of C_int's MiM unit so that the margin lands near 1.5. The side never goes below 2 um, the smallest MiM unit that the mim_array primitive draws. C_int is split into two anti-parallel halves across OUTP and OUTN. Its unit is 2.79 by 2.79 um, and in the run at commit 9b8a02b it is about half of C_eff (34.6 of 67.5 fF at tt). The rest is the devices at the outputs and the 10 fF that the runs place on each output in place of the track-and-hold.
+C_int is adjusted by the loop. When the worst corner's leaky peak gives a margin outside 1.4 to 1.7 over 100 mV, the loop rescales the side of C_int's MiM unit so that the margin lands near 1.5. The side never goes below 2 um, the smallest MiM unit that the mim_array primitive draws. C_int is split into two anti-parallel halves across OUTP and OUTN. Its unit is 2.79 by 2.79 um, and in the run at commit 6483a54 it is about half of C_eff (34.6 of 67.5 fF at tt). The rest is the devices at the outputs and the 10 fF that the runs place on each output in place of the track-and-hold.
 
 Reset switch
 ~~~~~~~~~~~~
 
 The reset switch is a transmission gate of an NMOS of 2/0.15 um and a PMOS of 13.5/0.15 um, each in 2 fingers, with half-size dummies on each output. The loop widens the PMOS by 1.3 times whenever the residue at the worst corner is over 0.8 of its 2.5 mV budget, and it never narrows it. The 13.5 um date from the loop's first run at commit 3e7945f (8.0, then 10.4, then 13.5 um), on the earlier design with its larger C_eff. R_on is taken from the netlist of the reset_switch primitive at these sizes, through the R_on run of nepcorr.analysis.switch: a DC sweep of the closed switch and its dummies with both ends at VCM and the n-well at 1.8 V, at the corner's process and temperature.
 
-The residue at 7.50 ns is modelled as the window's end value, leaked until the next clear and then discharged through R_on·C_eff, plus one fine step of trim current through R_on. In the run at commit 9b8a02b it was worst at ss_cold, 0.040 mV, with R_on of 1366 ohm and R_on·C_eff of 0.100 ns. The other corners left 0.012 to 0.016 mV.
+The residue at 7.50 ns is taken from a run of the cell's own clear. The window's end value is leaked until the next clear, and the cell starts from that difference across its outputs, RST rising over 50 ps as in the benches. The run is made once from each sign of the difference, and half their difference is the part of the clear that the held value drives. Its value 0.975 ns after the middle of RST's edge, plus one fine step of trim current through R_on, is the residue. In the run at commit 6483a54 it was worst at ss_cold, 0.081 mV, of which the clear left 0.057 mV of 250 mV. The other corners left 0.020 to 0.032 mV.
+
+A second clear from 20 mV gives the clear's time constant, which the report prints beside R_on·C_eff. It was 0.094 ns at ss_cold against R_on·C_eff of 0.100 ns (R_on 1366 ohm), and 0.94 to 0.97 times R_on·C_eff at every corner. From the held value the clear is slower at first. A run of the same clear at ss_cold from 250 mV read 0.124 ns between 1/e and 1/e³ of its start, 1.24 times R_on·C_eff, for a cause not yet separated. The switch alone is not it, because its resistance falls with the voltage across it (1337 ohm at 20 mV and 1101 ohm at 250 mV across it, at ss_cold, in an operating point of the reset_switch primitive at the sized widths). At ss_cold, R_on·C_eff alone would leave 0.015 mV of the 250 mV, a quarter of what the cell leaves. The pulse bench's residue on the schematic, at commit 9b8a02b, was 0.99 to 1.84 times this figure at four corners and 2.09 times at ss_cold, where the bench adds a part that is even in the held value (design review, finding K4).
 
 Trim DAC
 ~~~~~~~~
@@ -571,7 +573,7 @@ The trim DAC has 10 bits, split into a coarse DAC of 4 bits and a fine DAC of 6 
 - The fine DAC holds 63 unit fingers (1 to 32 for TRIM0 to TRIM5) at VDACF. Its master is 4 unit fingers, fed by one unit finger at VDACC through an NMOS mirror of 14:1, whose diode is 14 separate devices (MNFINE0 to MNFINE13) of the slave's own size, 0.42/2 um (MNDACF).
 - Each bit has one PMOS steering pair of 0.42/0.15 um into the loads' drains (YP and YN) and one inverter for its complement.
 
-A fine finger therefore nominally carries 1/56 of a coarse one, and the 63 fine fingers cover a coarse step with room. In the run at commit 9b8a02b the fine range was 1.20 (ff_cold) to 1.32 (ss_hot) times a coarse step. The diode is repeated as separate devices because the kit's ss and ff corners follow a device's total width. In the earlier 12:1 design, a diode of 5.04 um total width (tried as 12 fingers of 0.42 um) divided by 13.9 at ss_cold and by 9.3 at ff_cold, while twelve separate devices of 0.42 um divided by 12 at every corner to within the VDS difference of the two sides. The DAC's device area is 277 um², under the plan's 300 um² (the plan, section Offset).
+A fine finger therefore nominally carries 1/56 of a coarse one, and the 63 fine fingers cover a coarse step with room. In the run at commit 6483a54 the fine range was 1.20 (ff_cold) to 1.32 (ss_hot) times a coarse step. The diode is repeated as separate devices because the kit's ss and ff corners follow a device's total width. In the earlier 12:1 design, a diode of 5.04 um total width (tried as 12 fingers of 0.42 um) divided by 13.9 at ss_cold and by 9.3 at ff_cold, while twelve separate devices of 0.42 um divided by 12 at every corner to within the VDS difference of the two sides. The DAC's device area is 277 um², under the plan's 300 um² (the plan, section Offset).
 
 The loop sets the coarse current so that the DAC's range is 5 Pelgrom sigma of the difference current at the worst corner, unless the fine code step would then pass 0.92 of its 2.5 mV budget. In this run the range set the current. The narrowest range was ±15.7 uA at ss_cold, against a largest Pelgrom sigma of 3.22 uA at ff_cold, and the fine code step was 1.21 mV (ss_cold) to 1.98 mV (ff_hot).
 
@@ -592,7 +594,7 @@ Each pass sizes the cell from the tt tables with the current options, runs every
 
 The loop stops when no option moves, or after 7 passes. A final pass then runs the same design with 30 mismatch seeds at each corner.
 
-The loop starts from the options with which the last converged run ended, so a run that changes nothing confirms them in one pass. ``make sizing`` at commit 9b8a02b did so and printed these lines.
+The loop starts from the options with which the last converged run ended, so a run that changes nothing confirms them in one pass. ``make sizing`` at commit 6483a54 did so and printed these lines.
 
 ::
 
@@ -630,7 +632,7 @@ Its json's ``history`` holds the options of that pass and the leaky peak that it
    * - leaky peak at ff_hot (mV)
      - 187.5
 
-Nothing moved after that pass. I_T at tt was 1406 uA, which keeps 61 fingers, and the bleed met its target. The worst margin was 1.54 at ss_hot, inside 1.4 to 1.7. The overshoot lay between 0.16 (ff_cold) and 0.28 (ss_cold). The worst residue was 0.040 mV. Five Pelgrom sigma at ff_cold (16.1 uA) lay within 5% of the narrowest range (15.7 uA at ss_cold). The final pass gave the same leaky peaks, because the seeds do not enter them.
+Nothing moved after that pass. I_T at tt was 1406 uA, which keeps 61 fingers, and the bleed met its target. The worst margin was 1.54 at ss_hot, inside 1.4 to 1.7. The overshoot lay between 0.16 (ff_cold) and 0.28 (ss_cold). The worst residue was 0.081 mV. Five Pelgrom sigma at ff_cold (16.1 uA) lay within 5% of the narrowest range (15.7 uA at ss_cold). The final pass gave the same leaky peaks, because the seeds do not enter them.
 
 The gm/ID tables
 ~~~~~~~~~~~~~~~~
@@ -668,7 +670,7 @@ Known limits of the models
 Open points
 -----------
 
-The quad current varies a great deal with mismatch. Over the 30 seeds of the run at commit 9b8a02b its sigma was 23.87 to 28.35 uA a side, on a mean of 116.7 to 128.5 uA. The sizing does not split this spread by device. It takes in the mismatch of the tail and bleed mirrors and of the fast CMFB loop, which moves the quad current to hold the outputs' common mode. The spread moves K, and the peak follows the quad current. The leaky peak and its margin are computed without mismatch only, so how far the peak at ss_hot moves over the seeds is still open.
+The quad current varies a great deal with mismatch. Over the 30 seeds of the run at commit 6483a54 its sigma was 23.87 to 28.35 uA a side, on a mean of 116.7 to 128.5 uA. The sizing does not split this spread by device. It takes in the mismatch of the tail and bleed mirrors and of the fast CMFB loop, which moves the quad current to hold the outputs' common mode. The spread moves K, and the peak follows the quad current. The leaky peak and its margin are computed without mismatch only, so how far the peak at ss_hot moves over the seeds is still open.
 
 The mean difference current over the 30 seeds was -0.58 to -0.76 uA, negative at every corner. The trim absorbs it, but the sizing does not say where it comes from.
 
@@ -679,7 +681,7 @@ The pulse bench checks the leaky peak on the schematic drawn from this run. In `
 Corner tables
 -------------
 
-These are the five tables exactly as ``make sizing`` printed them at commit 9b8a02b, with the pulse line and the trim DAC line that came before them. The common-mode step's waveform, which the command printed after them, is given under `Common-mode step`_.
+These are the five tables exactly as ``make sizing`` printed them at commit 6483a54, with the pulse line and the trim DAC line that came before them. The common-mode step's waveform, which the command printed after them, is given under `Common-mode step`_.
 
 ::
 
@@ -691,365 +693,375 @@ tt
 
 ::
 
-   | quantity                                  | value |
-   | ----------------------------------------- | --- |
-   | tau_m                                     | 0.468 ns |
-   | tail current I_T                          | 1406 uA |
-   | I_T at RF CM -50 / +50 mV                 | 1385 / 1422 uA |
-   | bleed current, each side                  | 644 uA |
-   | fast CMFB sink, each side                 | 60.2 uA |
-   | quad current, each side                   | 119.1 uA |
-   | quad current at RF CM -50 / +50 mV        | 117.9 / 120.1 uA |
-   | quad current over seeds, mean / sigma     | 124.7 / 25.96 uA |
-   | tail node                                 | 0.269 V |
-   | quad source node                          | 0.588 V |
-   | output common mode                        | 1.194 V |
-   | bias node IBIAS                           | 0.749 V (749 mV from a rail) |
-   | bias node PBLEED                          | 0.476 V (476 mV from a rail) |
-   | bias node G                               | 0.612 V (612 mV from a rail) |
-   | bias node VCASP                           | 0.394 V (394 mV from a rail) |
-   | bias node VCASN                           | 1.663 V (137 mV from a rail) |
-   | bias node VBCM                            | 0.856 V (856 mV from a rail) |
-   | bias node VDACC                           | 0.731 V (731 mV from a rail) |
-   | bias node VDACF                           | 0.963 V (837 mV from a rail) |
-   | bias node NFINE                           | 0.584 V (584 mV from a rail) |
-   | bias node CMA                             | 0.681 V (681 mV from a rail) |
-   | bias node CF                              | 0.938 V (862 mV from a rail) |
-   | bias node NF                              | 0.906 V (894 mV from a rail) |
-   | least VDS - VDSAT, tail                   | 142 mV (MTAIL) |
-   | least VDS - VDSAT, quad source            | 171 mV (MRFP) |
-   | least VDS - VDSAT, quad                   | 104 mV (MQ2) |
-   | least VDS - VDSAT, output                 | 168 mV (MCPN) |
-   | least VDS - VDSAT, loads                  | 90 mV (MLN) |
-   | least VDS - VDSAT, trim DAC               | 89 mV (MDAC9) |
-   | least VDS - VDSAT, any                    | 89 mV (MDAC9) |
-   | least VDS - VDSAT at RF CM -50 / +50 mV   | 88 mV (MDAC9) / 89 mV (MDAC9) |
-   | output common mode at RF CM -50 / +50 mV  | 1.230 / 1.166 V |
-   | C_int (corner's MiM)                      | 34.6 fF |
-   | C_eff                                     | 67.5 fF (67.1 fF without the DAC) |
-   | g_o, quad and NMOS cascode                | 1.00 uS |
-   | g_o, load and PMOS cascode                | 0.79 uS |
-   | g_o, trim DAC through the PMOS cascode    | 0.04 uS |
-   | g_o, reset switch (open)                  | 0.00 uS |
-   | g_o, sum                                  | 1.83 uS |
-   | g_o, each output (AC)                     | 1.81 uS (1.74 uS without the DAC) |
-   | tau_o at codes 0 / 512 / 1023             | 74.6 / 74.7 / 74.6 ns |
-   | DAC at a load drain                       | 1.789 uS, 11.71 fF |
-   | DAC share of g_o / of C_eff               | 3.9% / 0.70% (budgets 10% / 3%) |
-   | K, pulse transient / DC transfers         | 17.24 / 24.46 mA/V2 (outputs held at 1.194 V) |
-   | K, DC of the cell / DC transfers / tables | 26.67 / 46.29 / 36.20 mA/V2 |
-   | V_ideal                                   | 221.8 mV |
-   | leaky peak, margin over 100 mV            | 220.3 mV, 2.20 |
-   | held fraction at 6.25 ns                  | 0.974 |
-   | R_on, R_on C_eff                          | 659 ohm, 0.045 ns |
-   | residue at 7.50 ns                        | 0.015 mV |
-   | DAC unit (LSB), fine step, coarse step    | 17.7, 22.5, 1121 nA |
-   | DAC fine range over a coarse step         | 1.26 |
-   | DAC range                                 | -18.1 to 18.1 uA |
-   | code step (fine) / LSB step               | 1.61 / 1.27 mV |
-   | trimmed residual (0.6 code step)          | 0.97 mV |
-   | sigma dI, Pelgrom (quad, loads, DAC)      | 2.82 uA (1.97, 2.00, 0.21) |
-   | sigma dI, 30 seeds (mean)                 | 2.35 uA (-0.68 uA) |
-   | untrimmed end value at 3 sigma            | 277 mV |
-   | DAC range in sigma                        | 7.7 |
-   | range used at 4.5 sigma                   | 0.58 |
-   | noise of one window                       | 3.46 mV rms |
-   | CMFB, 5 uA step: shift, overshoot         | 17.6 mV, 0.23 |
-   | supply                                    | 1.828 mA (bleed sources 1337 uA, loads 220 uA, bias branches 77 uA, CMFB 119 uA, trim DAC 24 uA, IBIAS 50 uA) |
-   | budgets                                   | all close at this corner |
+   | quantity                                     | value |
+   | -------------------------------------------- | --- |
+   | tau_m                                        | 0.468 ns |
+   | tail current I_T                             | 1406 uA |
+   | I_T at RF CM -50 / +50 mV                    | 1385 / 1422 uA |
+   | bleed current, each side                     | 644 uA |
+   | fast CMFB sink, each side                    | 60.2 uA |
+   | quad current, each side                      | 119.1 uA |
+   | quad current at RF CM -50 / +50 mV           | 117.9 / 120.1 uA |
+   | quad current over seeds, mean / sigma        | 124.7 / 25.96 uA |
+   | tail node                                    | 0.269 V |
+   | quad source node                             | 0.588 V |
+   | output common mode                           | 1.194 V |
+   | bias node IBIAS                              | 0.749 V (749 mV from a rail) |
+   | bias node PBLEED                             | 0.476 V (476 mV from a rail) |
+   | bias node G                                  | 0.612 V (612 mV from a rail) |
+   | bias node VCASP                              | 0.394 V (394 mV from a rail) |
+   | bias node VCASN                              | 1.663 V (137 mV from a rail) |
+   | bias node VBCM                               | 0.856 V (856 mV from a rail) |
+   | bias node VDACC                              | 0.731 V (731 mV from a rail) |
+   | bias node VDACF                              | 0.963 V (837 mV from a rail) |
+   | bias node NFINE                              | 0.584 V (584 mV from a rail) |
+   | bias node CMA                                | 0.681 V (681 mV from a rail) |
+   | bias node CF                                 | 0.938 V (862 mV from a rail) |
+   | bias node NF                                 | 0.906 V (894 mV from a rail) |
+   | least VDS - VDSAT, tail                      | 142 mV (MTAIL) |
+   | least VDS - VDSAT, quad source               | 171 mV (MRFP) |
+   | least VDS - VDSAT, quad                      | 104 mV (MQ2) |
+   | least VDS - VDSAT, output                    | 168 mV (MCPN) |
+   | least VDS - VDSAT, loads                     | 90 mV (MLN) |
+   | least VDS - VDSAT, trim DAC                  | 89 mV (MDAC9) |
+   | least VDS - VDSAT, any                       | 89 mV (MDAC9) |
+   | least VDS - VDSAT at RF CM -50 / +50 mV      | 88 mV (MDAC9) / 89 mV (MDAC9) |
+   | output common mode at RF CM -50 / +50 mV     | 1.230 / 1.166 V |
+   | C_int (corner's MiM)                         | 34.6 fF |
+   | C_eff                                        | 67.5 fF (67.1 fF without the DAC) |
+   | g_o, quad and NMOS cascode                   | 1.00 uS |
+   | g_o, load and PMOS cascode                   | 0.79 uS |
+   | g_o, trim DAC through the PMOS cascode       | 0.04 uS |
+   | g_o, reset switch (open)                     | 0.00 uS |
+   | g_o, sum                                     | 1.83 uS |
+   | g_o, each output (AC)                        | 1.81 uS (1.74 uS without the DAC) |
+   | tau_o at codes 0 / 512 / 1023                | 74.6 / 74.7 / 74.6 ns |
+   | DAC at a load drain                          | 1.789 uS, 11.71 fF |
+   | DAC share of g_o / of C_eff                  | 3.9% / 0.70% (budgets 10% / 3%) |
+   | K, pulse transient / DC transfers            | 17.24 / 24.46 mA/V2 (outputs held at 1.194 V) |
+   | K, DC of the cell / DC transfers / tables    | 26.67 / 46.29 / 36.20 mA/V2 |
+   | V_ideal                                      | 221.8 mV |
+   | leaky peak, margin over 100 mV               | 220.3 mV, 2.20 |
+   | held fraction at 6.25 ns                     | 0.974 |
+   | R_on, R_on C_eff                             | 659 ohm, 0.045 ns |
+   | clear time constant from 20 mV (cell run)    | 0.043 ns |
+   | held value at the clear, left after 0.975 ns | 213.9 mV, 0.0147 mV |
+   | residue at 7.50 ns                           | 0.030 mV |
+   | DAC unit (LSB), fine step, coarse step       | 17.7, 22.5, 1121 nA |
+   | DAC fine range over a coarse step            | 1.26 |
+   | DAC range                                    | -18.1 to 18.1 uA |
+   | code step (fine) / LSB step                  | 1.61 / 1.27 mV |
+   | trimmed residual (0.6 code step)             | 0.97 mV |
+   | sigma dI, Pelgrom (quad, loads, DAC)         | 2.82 uA (1.97, 2.00, 0.21) |
+   | sigma dI, 30 seeds (mean)                    | 2.35 uA (-0.68 uA) |
+   | untrimmed end value at 3 sigma               | 277 mV |
+   | DAC range in sigma                           | 7.7 |
+   | range used at 4.5 sigma                      | 0.58 |
+   | noise of one window                          | 3.46 mV rms |
+   | CMFB, 5 uA step: shift, overshoot            | 17.6 mV, 0.23 |
+   | supply                                       | 1.828 mA (bleed sources 1337 uA, loads 220 uA, bias branches 77 uA, CMFB 119 uA, trim DAC 24 uA, IBIAS 50 uA) |
+   | budgets                                      | all close at this corner |
 
 ss_cold
 ~~~~~~~
 
 ::
 
-   | quantity                                  | value |
-   | ----------------------------------------- | --- |
-   | tau_m                                     | 0.468 ns |
-   | tail current I_T                          | 1392 uA |
-   | I_T at RF CM -50 / +50 mV                 | 1365 / 1411 uA |
-   | bleed current, each side                  | 634 uA |
-   | fast CMFB sink, each side                 | 51.1 uA |
-   | quad current, each side                   | 113.0 uA |
-   | quad current at RF CM -50 / +50 mV        | 111.3 / 114.4 uA |
-   | quad current over seeds, mean / sigma     | 116.7 / 28.35 uA |
-   | tail node                                 | 0.222 V |
-   | quad source node                          | 0.545 V |
-   | output common mode                        | 1.202 V |
-   | bias node IBIAS                           | 0.797 V (797 mV from a rail) |
-   | bias node PBLEED                          | 0.378 V (378 mV from a rail) |
-   | bias node G                               | 0.503 V (503 mV from a rail) |
-   | bias node VCASP                           | 0.307 V (307 mV from a rail) |
-   | bias node VCASN                           | 1.667 V (133 mV from a rail) |
-   | bias node VBCM                            | 0.898 V (898 mV from a rail) |
-   | bias node VDACC                           | 0.625 V (625 mV from a rail) |
-   | bias node VDACF                           | 0.812 V (812 mV from a rail) |
-   | bias node NFINE                           | 0.649 V (649 mV from a rail) |
-   | bias node CMA                             | 0.565 V (565 mV from a rail) |
-   | bias node CF                              | 0.752 V (752 mV from a rail) |
-   | bias node NF                              | 0.953 V (847 mV from a rail) |
-   | least VDS - VDSAT, tail                   | 121 mV (MTAIL) |
-   | least VDS - VDSAT, quad source            | 198 mV (MRFP) |
-   | least VDS - VDSAT, quad                   | 128 mV (MQ2) |
-   | least VDS - VDSAT, output                 | 215 mV (MCPN) |
-   | least VDS - VDSAT, loads                  | 78 mV (MLN) |
-   | least VDS - VDSAT, trim DAC               | 67 mV (MDAC9) |
-   | least VDS - VDSAT, any                    | 67 mV (MDAC9) |
-   | least VDS - VDSAT at RF CM -50 / +50 mV   | 67 mV (MDAC9) / 67 mV (MDAC9) |
-   | output common mode at RF CM -50 / +50 mV  | 1.244 / 1.172 V |
-   | C_int (corner's MiM)                      | 41.1 fF |
-   | C_eff                                     | 73.5 fF (73.1 fF without the DAC) |
-   | g_o, quad and NMOS cascode                | 0.71 uS |
-   | g_o, load and PMOS cascode                | 0.73 uS |
-   | g_o, trim DAC through the PMOS cascode    | 0.05 uS |
-   | g_o, reset switch (open)                  | 0.00 uS |
-   | g_o, sum                                  | 1.49 uS |
-   | g_o, each output (AC)                     | 1.46 uS (1.40 uS without the DAC) |
-   | tau_o at codes 0 / 512 / 1023             | 100.3 / 100.5 / 100.3 ns |
-   | DAC at a load drain                       | 2.354 uS, 13.83 fF |
-   | DAC share of g_o / of C_eff               | 4.6% / 0.56% (budgets 10% / 3%) |
-   | K, pulse transient / DC transfers         | 21.73 / 29.49 mA/V2 (outputs held at 1.202 V) |
-   | K, DC of the cell / DC transfers / tables | 36.58 / 56.75 / 47.89 mA/V2 |
-   | V_ideal                                   | 256.8 mV |
-   | leaky peak, margin over 100 mV            | 255.4 mV, 2.55 |
-   | held fraction at 6.25 ns                  | 0.981 |
-   | R_on, R_on C_eff                          | 1366 ohm, 0.100 ns |
-   | residue at 7.50 ns                        | 0.040 mV |
-   | DAC unit (LSB), fine step, coarse step    | 15.3, 18.2, 966 nA |
-   | DAC fine range over a coarse step         | 1.21 |
-   | DAC range                                 | -15.7 to 15.7 uA |
-   | code step (fine) / LSB step               | 1.21 / 1.01 mV |
-   | trimmed residual (0.6 code step)          | 0.72 mV |
-   | sigma dI, Pelgrom (quad, loads, DAC)      | 3.11 uA (2.20, 2.19, 0.23) |
-   | sigma dI, 30 seeds (mean)                 | 2.58 uA (-0.58 uA) |
-   | untrimmed end value at 3 sigma            | 276 mV |
-   | DAC range in sigma                        | 6.1 |
-   | range used at 4.5 sigma                   | 0.74 |
-   | noise of one window                       | 2.97 mV rms |
-   | CMFB, 5 uA step: shift, overshoot         | 16.0 mV, 0.28 |
-   | supply                                    | 1.786 mA (bleed sources 1317 uA, loads 210 uA, bias branches 76 uA, CMFB 113 uA, trim DAC 21 uA, IBIAS 50 uA) |
-   | budgets                                   | all close at this corner |
+   | quantity                                     | value |
+   | -------------------------------------------- | --- |
+   | tau_m                                        | 0.468 ns |
+   | tail current I_T                             | 1392 uA |
+   | I_T at RF CM -50 / +50 mV                    | 1365 / 1411 uA |
+   | bleed current, each side                     | 634 uA |
+   | fast CMFB sink, each side                    | 51.1 uA |
+   | quad current, each side                      | 113.0 uA |
+   | quad current at RF CM -50 / +50 mV           | 111.3 / 114.4 uA |
+   | quad current over seeds, mean / sigma        | 116.7 / 28.35 uA |
+   | tail node                                    | 0.222 V |
+   | quad source node                             | 0.545 V |
+   | output common mode                           | 1.202 V |
+   | bias node IBIAS                              | 0.797 V (797 mV from a rail) |
+   | bias node PBLEED                             | 0.378 V (378 mV from a rail) |
+   | bias node G                                  | 0.503 V (503 mV from a rail) |
+   | bias node VCASP                              | 0.307 V (307 mV from a rail) |
+   | bias node VCASN                              | 1.667 V (133 mV from a rail) |
+   | bias node VBCM                               | 0.898 V (898 mV from a rail) |
+   | bias node VDACC                              | 0.625 V (625 mV from a rail) |
+   | bias node VDACF                              | 0.812 V (812 mV from a rail) |
+   | bias node NFINE                              | 0.649 V (649 mV from a rail) |
+   | bias node CMA                                | 0.565 V (565 mV from a rail) |
+   | bias node CF                                 | 0.752 V (752 mV from a rail) |
+   | bias node NF                                 | 0.953 V (847 mV from a rail) |
+   | least VDS - VDSAT, tail                      | 121 mV (MTAIL) |
+   | least VDS - VDSAT, quad source               | 198 mV (MRFP) |
+   | least VDS - VDSAT, quad                      | 128 mV (MQ2) |
+   | least VDS - VDSAT, output                    | 215 mV (MCPN) |
+   | least VDS - VDSAT, loads                     | 78 mV (MLN) |
+   | least VDS - VDSAT, trim DAC                  | 67 mV (MDAC9) |
+   | least VDS - VDSAT, any                       | 67 mV (MDAC9) |
+   | least VDS - VDSAT at RF CM -50 / +50 mV      | 67 mV (MDAC9) / 67 mV (MDAC9) |
+   | output common mode at RF CM -50 / +50 mV     | 1.244 / 1.172 V |
+   | C_int (corner's MiM)                         | 41.1 fF |
+   | C_eff                                        | 73.5 fF (73.1 fF without the DAC) |
+   | g_o, quad and NMOS cascode                   | 0.71 uS |
+   | g_o, load and PMOS cascode                   | 0.73 uS |
+   | g_o, trim DAC through the PMOS cascode       | 0.05 uS |
+   | g_o, reset switch (open)                     | 0.00 uS |
+   | g_o, sum                                     | 1.49 uS |
+   | g_o, each output (AC)                        | 1.46 uS (1.40 uS without the DAC) |
+   | tau_o at codes 0 / 512 / 1023                | 100.3 / 100.5 / 100.3 ns |
+   | DAC at a load drain                          | 2.354 uS, 13.83 fF |
+   | DAC share of g_o / of C_eff                  | 4.6% / 0.56% (budgets 10% / 3%) |
+   | K, pulse transient / DC transfers            | 21.73 / 29.49 mA/V2 (outputs held at 1.202 V) |
+   | K, DC of the cell / DC transfers / tables    | 36.58 / 56.75 / 47.89 mA/V2 |
+   | V_ideal                                      | 256.8 mV |
+   | leaky peak, margin over 100 mV               | 255.4 mV, 2.55 |
+   | held fraction at 6.25 ns                     | 0.981 |
+   | R_on, R_on C_eff                             | 1366 ohm, 0.100 ns |
+   | clear time constant from 20 mV (cell run)    | 0.094 ns |
+   | held value at the clear, left after 0.975 ns | 249.9 mV, 0.0565 mV |
+   | residue at 7.50 ns                           | 0.081 mV |
+   | DAC unit (LSB), fine step, coarse step       | 15.3, 18.2, 966 nA |
+   | DAC fine range over a coarse step            | 1.21 |
+   | DAC range                                    | -15.7 to 15.7 uA |
+   | code step (fine) / LSB step                  | 1.21 / 1.01 mV |
+   | trimmed residual (0.6 code step)             | 0.72 mV |
+   | sigma dI, Pelgrom (quad, loads, DAC)         | 3.11 uA (2.20, 2.19, 0.23) |
+   | sigma dI, 30 seeds (mean)                    | 2.58 uA (-0.58 uA) |
+   | untrimmed end value at 3 sigma               | 276 mV |
+   | DAC range in sigma                           | 6.1 |
+   | range used at 4.5 sigma                      | 0.74 |
+   | noise of one window                          | 2.97 mV rms |
+   | CMFB, 5 uA step: shift, overshoot            | 16.0 mV, 0.28 |
+   | supply                                       | 1.786 mA (bleed sources 1317 uA, loads 210 uA, bias branches 76 uA, CMFB 113 uA, trim DAC 21 uA, IBIAS 50 uA) |
+   | budgets                                      | all close at this corner |
 
 ss_hot
 ~~~~~~
 
 ::
 
-   | quantity                                  | value |
-   | ----------------------------------------- | --- |
-   | tau_m                                     | 0.468 ns |
-   | tail current I_T                          | 1413 uA |
-   | I_T at RF CM -50 / +50 mV                 | 1386 / 1432 uA |
-   | bleed current, each side                  | 652 uA |
-   | fast CMFB sink, each side                 | 65.2 uA |
-   | quad current, each side                   | 119.5 uA |
-   | quad current at RF CM -50 / +50 mV        | 117.6 / 120.8 uA |
-   | quad current over seeds, mean / sigma     | 123.4 / 23.87 uA |
-   | tail node                                 | 0.254 V |
-   | quad source node                          | 0.594 V |
-   | output common mode                        | 1.199 V |
-   | bias node IBIAS                           | 0.745 V (745 mV from a rail) |
-   | bias node PBLEED                          | 0.524 V (524 mV from a rail) |
-   | bias node G                               | 0.678 V (678 mV from a rail) |
-   | bias node VCASP                           | 0.427 V (427 mV from a rail) |
-   | bias node VCASN                           | 1.651 V (149 mV from a rail) |
-   | bias node VBCM                            | 0.899 V (899 mV from a rail) |
-   | bias node VDACC                           | 0.812 V (812 mV from a rail) |
-   | bias node VDACF                           | 1.071 V (729 mV from a rail) |
-   | bias node NFINE                           | 0.569 V (569 mV from a rail) |
-   | bias node CMA                             | 0.753 V (753 mV from a rail) |
-   | bias node CF                              | 0.964 V (836 mV from a rail) |
-   | bias node NF                              | 0.944 V (856 mV from a rail) |
-   | least VDS - VDSAT, tail                   | 100 mV (MTAIL) |
-   | least VDS - VDSAT, quad source            | 167 mV (MRFP) |
-   | least VDS - VDSAT, quad                   | 75 mV (MQ2) |
-   | least VDS - VDSAT, output                 | 112 mV (MCPN) |
-   | least VDS - VDSAT, loads                  | 102 mV (MLN) |
-   | least VDS - VDSAT, trim DAC               | 97 mV (MDAC9) |
-   | least VDS - VDSAT, any                    | 75 mV (MQ2) |
-   | least VDS - VDSAT at RF CM -50 / +50 mV   | 62 mV (MTAIL) / 74 mV (MQ2) |
-   | output common mode at RF CM -50 / +50 mV  | 1.247 / 1.166 V |
-   | C_int (corner's MiM)                      | 41.1 fF |
-   | C_eff                                     | 75.8 fF (75.3 fF without the DAC) |
-   | g_o, quad and NMOS cascode                | 1.21 uS |
-   | g_o, load and PMOS cascode                | 0.83 uS |
-   | g_o, trim DAC through the PMOS cascode    | 0.04 uS |
-   | g_o, reset switch (open)                  | 0.00 uS |
-   | g_o, sum                                  | 2.08 uS |
-   | g_o, each output (AC)                     | 2.06 uS (1.99 uS without the DAC) |
-   | tau_o at codes 0 / 512 / 1023             | 73.4 / 73.5 / 73.4 ns |
-   | DAC at a load drain                       | 1.442 uS, 10.72 fF |
-   | DAC share of g_o / of C_eff               | 3.3% / 0.71% (budgets 10% / 3%) |
-   | K, pulse transient / DC transfers         | 13.54 / 20.33 mA/V2 (outputs held at 1.199 V) |
-   | K, DC of the cell / DC transfers / tables | 21.62 / 38.02 / 27.06 mA/V2 |
-   | V_ideal                                   | 155.2 mV |
-   | leaky peak, margin over 100 mV            | 154.1 mV, 1.54 |
-   | held fraction at 6.25 ns                  | 0.974 |
-   | R_on, R_on C_eff                          | 678 ohm, 0.051 ns |
-   | residue at 7.50 ns                        | 0.015 mV |
-   | DAC unit (LSB), fine step, coarse step    | 16.9, 22.0, 1059 nA |
-   | DAC fine range over a coarse step         | 1.32 |
-   | DAC range                                 | -17.3 to 17.3 uA |
-   | code step (fine) / LSB step               | 1.40 / 1.08 mV |
-   | trimmed residual (0.6 code step)          | 0.84 mV |
-   | sigma dI, Pelgrom (quad, loads, DAC)      | 2.52 uA (1.74, 1.81, 0.18) |
-   | sigma dI, 30 seeds (mean)                 | 2.11 uA (-0.67 uA) |
-   | untrimmed end value at 3 sigma            | 223 mV |
-   | DAC range in sigma                        | 8.2 |
-   | range used at 4.5 sigma                   | 0.55 |
-   | noise of one window                       | 3.17 mV rms |
-   | CMFB, 5 uA step: shift, overshoot         | 18.0 mV, 0.26 |
-   | supply                                    | 1.845 mA (bleed sources 1354 uA, loads 222 uA, bias branches 76 uA, CMFB 120 uA, trim DAC 23 uA, IBIAS 50 uA) |
-   | budgets                                   | all close at this corner |
+   | quantity                                     | value |
+   | -------------------------------------------- | --- |
+   | tau_m                                        | 0.468 ns |
+   | tail current I_T                             | 1413 uA |
+   | I_T at RF CM -50 / +50 mV                    | 1386 / 1432 uA |
+   | bleed current, each side                     | 652 uA |
+   | fast CMFB sink, each side                    | 65.2 uA |
+   | quad current, each side                      | 119.5 uA |
+   | quad current at RF CM -50 / +50 mV           | 117.6 / 120.8 uA |
+   | quad current over seeds, mean / sigma        | 123.4 / 23.87 uA |
+   | tail node                                    | 0.254 V |
+   | quad source node                             | 0.594 V |
+   | output common mode                           | 1.199 V |
+   | bias node IBIAS                              | 0.745 V (745 mV from a rail) |
+   | bias node PBLEED                             | 0.524 V (524 mV from a rail) |
+   | bias node G                                  | 0.678 V (678 mV from a rail) |
+   | bias node VCASP                              | 0.427 V (427 mV from a rail) |
+   | bias node VCASN                              | 1.651 V (149 mV from a rail) |
+   | bias node VBCM                               | 0.899 V (899 mV from a rail) |
+   | bias node VDACC                              | 0.812 V (812 mV from a rail) |
+   | bias node VDACF                              | 1.071 V (729 mV from a rail) |
+   | bias node NFINE                              | 0.569 V (569 mV from a rail) |
+   | bias node CMA                                | 0.753 V (753 mV from a rail) |
+   | bias node CF                                 | 0.964 V (836 mV from a rail) |
+   | bias node NF                                 | 0.944 V (856 mV from a rail) |
+   | least VDS - VDSAT, tail                      | 100 mV (MTAIL) |
+   | least VDS - VDSAT, quad source               | 167 mV (MRFP) |
+   | least VDS - VDSAT, quad                      | 75 mV (MQ2) |
+   | least VDS - VDSAT, output                    | 112 mV (MCPN) |
+   | least VDS - VDSAT, loads                     | 102 mV (MLN) |
+   | least VDS - VDSAT, trim DAC                  | 97 mV (MDAC9) |
+   | least VDS - VDSAT, any                       | 75 mV (MQ2) |
+   | least VDS - VDSAT at RF CM -50 / +50 mV      | 62 mV (MTAIL) / 74 mV (MQ2) |
+   | output common mode at RF CM -50 / +50 mV     | 1.247 / 1.166 V |
+   | C_int (corner's MiM)                         | 41.1 fF |
+   | C_eff                                        | 75.8 fF (75.3 fF without the DAC) |
+   | g_o, quad and NMOS cascode                   | 1.21 uS |
+   | g_o, load and PMOS cascode                   | 0.83 uS |
+   | g_o, trim DAC through the PMOS cascode       | 0.04 uS |
+   | g_o, reset switch (open)                     | 0.00 uS |
+   | g_o, sum                                     | 2.08 uS |
+   | g_o, each output (AC)                        | 2.06 uS (1.99 uS without the DAC) |
+   | tau_o at codes 0 / 512 / 1023                | 73.4 / 73.5 / 73.4 ns |
+   | DAC at a load drain                          | 1.442 uS, 10.72 fF |
+   | DAC share of g_o / of C_eff                  | 3.3% / 0.71% (budgets 10% / 3%) |
+   | K, pulse transient / DC transfers            | 13.54 / 20.33 mA/V2 (outputs held at 1.199 V) |
+   | K, DC of the cell / DC transfers / tables    | 21.62 / 38.02 / 27.06 mA/V2 |
+   | V_ideal                                      | 155.2 mV |
+   | leaky peak, margin over 100 mV               | 154.1 mV, 1.54 |
+   | held fraction at 6.25 ns                     | 0.974 |
+   | R_on, R_on C_eff                             | 678 ohm, 0.051 ns |
+   | clear time constant from 20 mV (cell run)    | 0.049 ns |
+   | held value at the clear, left after 0.975 ns | 149.6 mV, 0.0172 mV |
+   | residue at 7.50 ns                           | 0.032 mV |
+   | DAC unit (LSB), fine step, coarse step       | 16.9, 22.0, 1059 nA |
+   | DAC fine range over a coarse step            | 1.32 |
+   | DAC range                                    | -17.3 to 17.3 uA |
+   | code step (fine) / LSB step                  | 1.40 / 1.08 mV |
+   | trimmed residual (0.6 code step)             | 0.84 mV |
+   | sigma dI, Pelgrom (quad, loads, DAC)         | 2.52 uA (1.74, 1.81, 0.18) |
+   | sigma dI, 30 seeds (mean)                    | 2.11 uA (-0.67 uA) |
+   | untrimmed end value at 3 sigma               | 223 mV |
+   | DAC range in sigma                           | 8.2 |
+   | range used at 4.5 sigma                      | 0.55 |
+   | noise of one window                          | 3.17 mV rms |
+   | CMFB, 5 uA step: shift, overshoot            | 18.0 mV, 0.26 |
+   | supply                                       | 1.845 mA (bleed sources 1354 uA, loads 222 uA, bias branches 76 uA, CMFB 120 uA, trim DAC 23 uA, IBIAS 50 uA) |
+   | budgets                                      | all close at this corner |
 
 ff_cold
 ~~~~~~~
 
 ::
 
-   | quantity                                  | value |
-   | ----------------------------------------- | --- |
-   | tau_m                                     | 0.468 ns |
-   | tail current I_T                          | 1392 uA |
-   | I_T at RF CM -50 / +50 mV                 | 1376 / 1406 uA |
-   | bleed current, each side                  | 631 uA |
-   | fast CMFB sink, each side                 | 50.7 uA |
-   | quad current, each side                   | 115.8 uA |
-   | quad current at RF CM -50 / +50 mV        | 115.0 / 116.6 uA |
-   | quad current over seeds, mean / sigma     | 122.2 / 28.34 uA |
-   | tail node                                 | 0.303 V |
-   | quad source node                          | 0.573 V |
-   | output common mode                        | 1.192 V |
-   | bias node IBIAS                           | 0.761 V (761 mV from a rail) |
-   | bias node PBLEED                          | 0.422 V (422 mV from a rail) |
-   | bias node G                               | 0.536 V (536 mV from a rail) |
-   | bias node VCASP                           | 0.356 V (356 mV from a rail) |
-   | bias node VCASN                           | 1.678 V (122 mV from a rail) |
-   | bias node VBCM                            | 0.832 V (832 mV from a rail) |
-   | bias node VDACC                           | 0.640 V (640 mV from a rail) |
-   | bias node VDACF                           | 0.828 V (828 mV from a rail) |
-   | bias node NFINE                           | 0.609 V (609 mV from a rail) |
-   | bias node CMA                             | 0.598 V (598 mV from a rail) |
-   | bias node CF                              | 0.902 V (898 mV from a rail) |
-   | bias node NF                              | 0.867 V (867 mV from a rail) |
-   | least VDS - VDSAT, tail                   | 205 mV (MTAIL) |
-   | least VDS - VDSAT, quad source            | 170 mV (MRFP) |
-   | least VDS - VDSAT, quad                   | 138 mV (MQ2) |
-   | least VDS - VDSAT, output                 | 232 mV (MCPN) |
-   | least VDS - VDSAT, loads                  | 78 mV (MLN) |
-   | least VDS - VDSAT, trim DAC               | 75 mV (MDAC9) |
-   | least VDS - VDSAT, any                    | 75 mV (MDAC9) |
-   | least VDS - VDSAT at RF CM -50 / +50 mV   | 74 mV (MDAC9) / 75 mV (MDAC9) |
-   | output common mode at RF CM -50 / +50 mV  | 1.220 / 1.167 V |
-   | C_int (corner's MiM)                      | 28.8 fF |
-   | C_eff                                     | 60.3 fF (59.9 fF without the DAC) |
-   | g_o, quad and NMOS cascode                | 0.84 uS |
-   | g_o, load and PMOS cascode                | 0.83 uS |
-   | g_o, trim DAC through the PMOS cascode    | 0.05 uS |
-   | g_o, reset switch (open)                  | 0.00 uS |
-   | g_o, sum                                  | 1.72 uS |
-   | g_o, each output (AC)                     | 1.70 uS (1.62 uS without the DAC) |
-   | tau_o at codes 0 / 512 / 1023             | 70.8 / 70.9 / 70.8 ns |
-   | DAC at a load drain                       | 2.560 uS, 13.95 fF |
-   | DAC share of g_o / of C_eff               | 5.0% / 0.71% (budgets 10% / 3%) |
-   | K, pulse transient / DC transfers         | 22.85 / 31.79 mA/V2 (outputs held at 1.192 V) |
-   | K, DC of the cell / DC transfers / tables | 33.69 / 62.59 / 56.08 mA/V2 |
-   | V_ideal                                   | 329.4 mV |
-   | leaky peak, margin over 100 mV            | 327.1 mV, 3.27 |
-   | held fraction at 6.25 ns                  | 0.973 |
-   | R_on, R_on C_eff                          | 711 ohm, 0.043 ns |
-   | residue at 7.50 ns                        | 0.016 mV |
-   | DAC unit (LSB), fine step, coarse step    | 18.4, 22.9, 1184 nA |
-   | DAC fine range over a coarse step         | 1.20 |
-   | DAC range                                 | -18.8 to 18.8 uA |
-   | code step (fine) / LSB step               | 1.83 / 1.47 mV |
-   | trimmed residual (0.6 code step)          | 1.10 mV |
-   | sigma dI, Pelgrom (quad, loads, DAC)      | 3.22 uA (2.28, 2.26, 0.26) |
-   | sigma dI, 30 seeds (mean)                 | 2.67 uA (-0.72 uA) |
-   | untrimmed end value at 3 sigma            | 349 mV |
-   | DAC range in sigma                        | 7.0 |
-   | range used at 4.5 sigma                   | 0.64 |
-   | noise of one window                       | 3.65 mV rms |
-   | CMFB, 5 uA step: shift, overshoot         | 18.2 mV, 0.16 |
-   | supply                                    | 1.794 mA (bleed sources 1311 uA, loads 213 uA, bias branches 77 uA, CMFB 118 uA, trim DAC 25 uA, IBIAS 50 uA) |
-   | budgets                                   | all close at this corner |
+   | quantity                                     | value |
+   | -------------------------------------------- | --- |
+   | tau_m                                        | 0.468 ns |
+   | tail current I_T                             | 1392 uA |
+   | I_T at RF CM -50 / +50 mV                    | 1376 / 1406 uA |
+   | bleed current, each side                     | 631 uA |
+   | fast CMFB sink, each side                    | 50.7 uA |
+   | quad current, each side                      | 115.8 uA |
+   | quad current at RF CM -50 / +50 mV           | 115.0 / 116.6 uA |
+   | quad current over seeds, mean / sigma        | 122.2 / 28.34 uA |
+   | tail node                                    | 0.303 V |
+   | quad source node                             | 0.573 V |
+   | output common mode                           | 1.192 V |
+   | bias node IBIAS                              | 0.761 V (761 mV from a rail) |
+   | bias node PBLEED                             | 0.422 V (422 mV from a rail) |
+   | bias node G                                  | 0.536 V (536 mV from a rail) |
+   | bias node VCASP                              | 0.356 V (356 mV from a rail) |
+   | bias node VCASN                              | 1.678 V (122 mV from a rail) |
+   | bias node VBCM                               | 0.832 V (832 mV from a rail) |
+   | bias node VDACC                              | 0.640 V (640 mV from a rail) |
+   | bias node VDACF                              | 0.828 V (828 mV from a rail) |
+   | bias node NFINE                              | 0.609 V (609 mV from a rail) |
+   | bias node CMA                                | 0.598 V (598 mV from a rail) |
+   | bias node CF                                 | 0.902 V (898 mV from a rail) |
+   | bias node NF                                 | 0.867 V (867 mV from a rail) |
+   | least VDS - VDSAT, tail                      | 205 mV (MTAIL) |
+   | least VDS - VDSAT, quad source               | 170 mV (MRFP) |
+   | least VDS - VDSAT, quad                      | 138 mV (MQ2) |
+   | least VDS - VDSAT, output                    | 232 mV (MCPN) |
+   | least VDS - VDSAT, loads                     | 78 mV (MLN) |
+   | least VDS - VDSAT, trim DAC                  | 75 mV (MDAC9) |
+   | least VDS - VDSAT, any                       | 75 mV (MDAC9) |
+   | least VDS - VDSAT at RF CM -50 / +50 mV      | 74 mV (MDAC9) / 75 mV (MDAC9) |
+   | output common mode at RF CM -50 / +50 mV     | 1.220 / 1.167 V |
+   | C_int (corner's MiM)                         | 28.8 fF |
+   | C_eff                                        | 60.3 fF (59.9 fF without the DAC) |
+   | g_o, quad and NMOS cascode                   | 0.84 uS |
+   | g_o, load and PMOS cascode                   | 0.83 uS |
+   | g_o, trim DAC through the PMOS cascode       | 0.05 uS |
+   | g_o, reset switch (open)                     | 0.00 uS |
+   | g_o, sum                                     | 1.72 uS |
+   | g_o, each output (AC)                        | 1.70 uS (1.62 uS without the DAC) |
+   | tau_o at codes 0 / 512 / 1023                | 70.8 / 70.9 / 70.8 ns |
+   | DAC at a load drain                          | 2.560 uS, 13.95 fF |
+   | DAC share of g_o / of C_eff                  | 5.0% / 0.71% (budgets 10% / 3%) |
+   | K, pulse transient / DC transfers            | 22.85 / 31.79 mA/V2 (outputs held at 1.192 V) |
+   | K, DC of the cell / DC transfers / tables    | 33.69 / 62.59 / 56.08 mA/V2 |
+   | V_ideal                                      | 329.4 mV |
+   | leaky peak, margin over 100 mV               | 327.1 mV, 3.27 |
+   | held fraction at 6.25 ns                     | 0.973 |
+   | R_on, R_on C_eff                             | 711 ohm, 0.043 ns |
+   | clear time constant from 20 mV (cell run)    | 0.041 ns |
+   | held value at the clear, left after 0.975 ns | 317.0 mV, 0.0143 mV |
+   | residue at 7.50 ns                           | 0.031 mV |
+   | DAC unit (LSB), fine step, coarse step       | 18.4, 22.9, 1184 nA |
+   | DAC fine range over a coarse step            | 1.20 |
+   | DAC range                                    | -18.8 to 18.8 uA |
+   | code step (fine) / LSB step                  | 1.83 / 1.47 mV |
+   | trimmed residual (0.6 code step)             | 1.10 mV |
+   | sigma dI, Pelgrom (quad, loads, DAC)         | 3.22 uA (2.28, 2.26, 0.26) |
+   | sigma dI, 30 seeds (mean)                    | 2.67 uA (-0.72 uA) |
+   | untrimmed end value at 3 sigma               | 349 mV |
+   | DAC range in sigma                           | 7.0 |
+   | range used at 4.5 sigma                      | 0.64 |
+   | noise of one window                          | 3.65 mV rms |
+   | CMFB, 5 uA step: shift, overshoot            | 18.2 mV, 0.16 |
+   | supply                                       | 1.794 mA (bleed sources 1311 uA, loads 213 uA, bias branches 77 uA, CMFB 118 uA, trim DAC 25 uA, IBIAS 50 uA) |
+   | budgets                                      | all close at this corner |
 
 ff_hot
 ~~~~~~
 
 ::
 
-   | quantity                                  | value |
-   | ----------------------------------------- | --- |
-   | tau_m                                     | 0.468 ns |
-   | tail current I_T                          | 1412 uA |
-   | I_T at RF CM -50 / +50 mV                 | 1395 / 1427 uA |
-   | bleed current, each side                  | 652 uA |
-   | fast CMFB sink, each side                 | 69.5 uA |
-   | quad current, each side                   | 123.4 uA |
-   | quad current at RF CM -50 / +50 mV        | 122.5 / 124.2 uA |
-   | quad current over seeds, mean / sigma     | 128.5 / 24.31 uA |
-   | tail node                                 | 0.305 V |
-   | quad source node                          | 0.622 V |
-   | output common mode                        | 1.196 V |
-   | bias node IBIAS                           | 0.708 V (708 mV from a rail) |
-   | bias node PBLEED                          | 0.572 V (572 mV from a rail) |
-   | bias node G                               | 0.713 V (713 mV from a rail) |
-   | bias node VCASP                           | 0.481 V (481 mV from a rail) |
-   | bias node VCASN                           | 1.664 V (136 mV from a rail) |
-   | bias node VBCM                            | 0.816 V (816 mV from a rail) |
-   | bias node VDACC                           | 0.826 V (826 mV from a rail) |
-   | bias node VDACF                           | 1.088 V (712 mV from a rail) |
-   | bias node NFINE                           | 0.524 V (524 mV from a rail) |
-   | bias node CMA                             | 0.787 V (787 mV from a rail) |
-   | bias node CF                              | 1.111 V (689 mV from a rail) |
-   | bias node NF                              | 0.873 V (873 mV from a rail) |
-   | least VDS - VDSAT, tail                   | 157 mV (MTAIL) |
-   | least VDS - VDSAT, quad source            | 147 mV (MRFP) |
-   | least VDS - VDSAT, quad                   | 86 mV (MQ2) |
-   | least VDS - VDSAT, output                 | 124 mV (MCPN) |
-   | least VDS - VDSAT, loads                  | 99 mV (MLN) |
-   | least VDS - VDSAT, trim DAC               | 108 mV (MDAC9) |
-   | least VDS - VDSAT, any                    | 86 mV (MQ2) |
-   | least VDS - VDSAT at RF CM -50 / +50 mV   | 87 mV (MQ2) / 86 mV (MQ2) |
-   | output common mode at RF CM -50 / +50 mV  | 1.229 / 1.170 V |
-   | C_int (corner's MiM)                      | 28.8 fF |
-   | C_eff                                     | 62.3 fF (61.8 fF without the DAC) |
-   | g_o, quad and NMOS cascode                | 1.33 uS |
-   | g_o, load and PMOS cascode                | 0.93 uS |
-   | g_o, trim DAC through the PMOS cascode    | 0.05 uS |
-   | g_o, reset switch (open)                  | 0.00 uS |
-   | g_o, sum                                  | 2.31 uS |
-   | g_o, each output (AC)                     | 2.29 uS (2.21 uS without the DAC) |
-   | tau_o at codes 0 / 512 / 1023             | 54.4 / 54.5 / 54.4 ns |
-   | DAC at a load drain                       | 1.549 uS, 10.53 fF |
-   | DAC share of g_o / of C_eff               | 3.5% / 0.86% (budgets 10% / 3%) |
-   | K, pulse transient / DC transfers         | 13.57 / 20.77 mA/V2 (outputs held at 1.196 V) |
-   | K, DC of the cell / DC transfers / tables | 19.01 / 38.77 / 29.21 mA/V2 |
-   | V_ideal                                   | 189.2 mV |
-   | leaky peak, margin over 100 mV            | 187.5 mV, 1.87 |
-   | held fraction at 6.25 ns                  | 0.965 |
-   | R_on, R_on C_eff                          | 460 ohm, 0.029 ns |
-   | residue at 7.50 ns                        | 0.012 mV |
-   | DAC unit (LSB), fine step, coarse step    | 19.7, 25.9, 1255 nA |
-   | DAC fine range over a coarse step         | 1.28 |
-   | DAC range                                 | -20.2 to 20.2 uA |
-   | code step (fine) / LSB step               | 1.98 / 1.51 mV |
-   | trimmed residual (0.6 code step)          | 1.19 mV |
-   | sigma dI, Pelgrom (quad, loads, DAC)      | 2.63 uA (1.82, 1.89, 0.21) |
-   | sigma dI, 30 seeds (mean)                 | 2.19 uA (-0.76 uA) |
-   | untrimmed end value at 3 sigma            | 281 mV |
-   | DAC range in sigma                        | 9.2 |
-   | range used at 4.5 sigma                   | 0.49 |
-   | noise of one window                       | 3.90 mV rms |
-   | CMFB, 5 uA step: shift, overshoot         | 19.1 mV, 0.18 |
-   | supply                                    | 1.865 mA (bleed sources 1355 uA, loads 227 uA, bias branches 78 uA, CMFB 129 uA, trim DAC 27 uA, IBIAS 50 uA) |
-   | budgets                                   | all close at this corner |
+   | quantity                                     | value |
+   | -------------------------------------------- | --- |
+   | tau_m                                        | 0.468 ns |
+   | tail current I_T                             | 1412 uA |
+   | I_T at RF CM -50 / +50 mV                    | 1395 / 1427 uA |
+   | bleed current, each side                     | 652 uA |
+   | fast CMFB sink, each side                    | 69.5 uA |
+   | quad current, each side                      | 123.4 uA |
+   | quad current at RF CM -50 / +50 mV           | 122.5 / 124.2 uA |
+   | quad current over seeds, mean / sigma        | 128.5 / 24.31 uA |
+   | tail node                                    | 0.305 V |
+   | quad source node                             | 0.622 V |
+   | output common mode                           | 1.196 V |
+   | bias node IBIAS                              | 0.708 V (708 mV from a rail) |
+   | bias node PBLEED                             | 0.572 V (572 mV from a rail) |
+   | bias node G                                  | 0.713 V (713 mV from a rail) |
+   | bias node VCASP                              | 0.481 V (481 mV from a rail) |
+   | bias node VCASN                              | 1.664 V (136 mV from a rail) |
+   | bias node VBCM                               | 0.816 V (816 mV from a rail) |
+   | bias node VDACC                              | 0.826 V (826 mV from a rail) |
+   | bias node VDACF                              | 1.088 V (712 mV from a rail) |
+   | bias node NFINE                              | 0.524 V (524 mV from a rail) |
+   | bias node CMA                                | 0.787 V (787 mV from a rail) |
+   | bias node CF                                 | 1.111 V (689 mV from a rail) |
+   | bias node NF                                 | 0.873 V (873 mV from a rail) |
+   | least VDS - VDSAT, tail                      | 157 mV (MTAIL) |
+   | least VDS - VDSAT, quad source               | 147 mV (MRFP) |
+   | least VDS - VDSAT, quad                      | 86 mV (MQ2) |
+   | least VDS - VDSAT, output                    | 124 mV (MCPN) |
+   | least VDS - VDSAT, loads                     | 99 mV (MLN) |
+   | least VDS - VDSAT, trim DAC                  | 108 mV (MDAC9) |
+   | least VDS - VDSAT, any                       | 86 mV (MQ2) |
+   | least VDS - VDSAT at RF CM -50 / +50 mV      | 87 mV (MQ2) / 86 mV (MQ2) |
+   | output common mode at RF CM -50 / +50 mV     | 1.229 / 1.170 V |
+   | C_int (corner's MiM)                         | 28.8 fF |
+   | C_eff                                        | 62.3 fF (61.8 fF without the DAC) |
+   | g_o, quad and NMOS cascode                   | 1.33 uS |
+   | g_o, load and PMOS cascode                   | 0.93 uS |
+   | g_o, trim DAC through the PMOS cascode       | 0.05 uS |
+   | g_o, reset switch (open)                     | 0.00 uS |
+   | g_o, sum                                     | 2.31 uS |
+   | g_o, each output (AC)                        | 2.29 uS (2.21 uS without the DAC) |
+   | tau_o at codes 0 / 512 / 1023                | 54.4 / 54.5 / 54.4 ns |
+   | DAC at a load drain                          | 1.549 uS, 10.53 fF |
+   | DAC share of g_o / of C_eff                  | 3.5% / 0.86% (budgets 10% / 3%) |
+   | K, pulse transient / DC transfers            | 13.57 / 20.77 mA/V2 (outputs held at 1.196 V) |
+   | K, DC of the cell / DC transfers / tables    | 19.01 / 38.77 / 29.21 mA/V2 |
+   | V_ideal                                      | 189.2 mV |
+   | leaky peak, margin over 100 mV               | 187.5 mV, 1.87 |
+   | held fraction at 6.25 ns                     | 0.965 |
+   | R_on, R_on C_eff                             | 460 ohm, 0.029 ns |
+   | clear time constant from 20 mV (cell run)    | 0.027 ns |
+   | held value at the clear, left after 0.975 ns | 180.1 mV, 0.0084 mV |
+   | residue at 7.50 ns                           | 0.020 mV |
+   | DAC unit (LSB), fine step, coarse step       | 19.7, 25.9, 1255 nA |
+   | DAC fine range over a coarse step            | 1.28 |
+   | DAC range                                    | -20.2 to 20.2 uA |
+   | code step (fine) / LSB step                  | 1.98 / 1.51 mV |
+   | trimmed residual (0.6 code step)             | 1.19 mV |
+   | sigma dI, Pelgrom (quad, loads, DAC)         | 2.63 uA (1.82, 1.89, 0.21) |
+   | sigma dI, 30 seeds (mean)                    | 2.19 uA (-0.76 uA) |
+   | untrimmed end value at 3 sigma               | 281 mV |
+   | DAC range in sigma                           | 9.2 |
+   | range used at 4.5 sigma                      | 0.49 |
+   | noise of one window                          | 3.90 mV rms |
+   | CMFB, 5 uA step: shift, overshoot            | 19.1 mV, 0.18 |
+   | supply                                       | 1.865 mA (bleed sources 1355 uA, loads 227 uA, bias branches 78 uA, CMFB 129 uA, trim DAC 27 uA, IBIAS 50 uA) |
+   | budgets                                      | all close at this corner |
 
 Against the study core
 ----------------------
 
-The plan's operating point was measured on a study core with an ideal tail, bleeds, CMFB and DAC and ideal cascode biases (the plan, section Operating point). The table below holds every quantity for which the run of ``make sizing`` at commit 9b8a02b differs from the study by more than 15%, as ranges over the corners. The differences are worked from the run's json.
+The plan's operating point was measured on a study core with an ideal tail, bleeds, CMFB and DAC and ideal cascode biases (the plan, section Operating point). The table below holds every quantity for which the run of ``make sizing`` at commit 6483a54 differs from the study by more than 15%, as ranges over the corners. The differences are worked from the run's json.
 
 .. list-table::
    :header-rows: 1
@@ -1057,7 +1069,7 @@ The plan's operating point was measured on a study core with an ideal tail, blee
 
    * - quantity
      - study core
-     - sized (9b8a02b)
+     - sized (6483a54)
      - difference
      - reason
    * - K for the pulse
@@ -1156,7 +1168,7 @@ I_T, the bleed and quad currents, the held fraction at the end of the window (0.
 Budgets
 -------
 
-Every budget closes at every corner in the run of ``make sizing`` at commit 9b8a02b. No table holds a ``DOES NOT CLOSE`` line, and each ends with ``all close at this corner``. The table gives each budget's worst figure in that run.
+Every budget closes at every corner in the run of ``make sizing`` at commit 6483a54. No table holds a ``DOES NOT CLOSE`` line, and each ends with ``all close at this corner``. The table gives each budget's worst figure in that run.
 
 .. list-table::
    :header-rows: 1

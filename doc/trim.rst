@@ -150,4 +150,4 @@ Checks of the trim
 
 ``make three-period`` runs three periods at tt with seed 1 at its trimmed code (629). At commit 420eb41 the end of the window read +0.123, +0.128 and +0.127 mV in the three periods, so a one-period bench stands for the repeating windows.
 
-``make dac-sweep`` sweeps the DAC alone at DC over codes 212 to 812 with 30 seeds at tt and ss_cold. At commit 420eb41 most seeds stepped back at the coarse carries, as the overlap makes them do, by up to 61 mean code steps (tt) and 64 (ss_cold) at the middle carry (511 to 512). Away from the coarse carries the largest step error was 1.4 codes at tt and 1.7 codes at ss_cold. Seeds 7 and 23 at tt, and 7, 13 and 23 at ss_cold, also stepped back where fine bit 5 switches (223 to 224, and every 64 codes from there), so the DAC is not monotonic within the fine range in those seeds.
+``make dac-sweep`` sweeps the DAC alone at DC over codes 212 to 812 with 30 seeds at tt and ss_cold. At commit 420eb41 most seeds stepped back at the coarse carries, as the overlap makes them do, by up to 61 mean code steps (tt) and 64 (ss_cold) at the middle carry (511 to 512). Away from the coarse carries the largest step error was 1.4 codes at tt and 1.7 codes at ss_cold. Seeds 7 and 23 at tt, and 7, 13 and 23 at ss_cold, also stepped back where fine bit 5 switches (223 to 224, and every 64 codes from there), so the DAC is not monotonic within the fine range in those seeds. The sweep's mean step is the step of the difference current over the span, which moves one unit on each side, so the command compares it with twice the sizing's LSB (``dac_unit_na`` in ``build/sizing.json``) and fails when the two differ by more than 10%. At commit 6483a54 the mean step was 35.42 nA at tt and 30.81 nA at ss_cold, against 35.37 and 30.60 nA (+0.13% and +0.66%).

@@ -129,9 +129,8 @@ def test_residue_against_the_clear_of_r_on_c_eff():
           f"R_on C_eff = {time_constant * 1e9:.3f} ns")
     if not 1 / 3 < residue / hand < 3:
         pytest.xfail(f"listed miss: the residue is {residue / hand:.3g} times the hand figure. The sizing's clear "
-                     "run from the held value decays more slowly than R_on C_eff over its first time constants, "
-                     "because the switch's resistance rises with the voltage across it, and the bench adds a part "
-                     "that is even in the held value")
+                     "run from the held value decays more slowly than R_on C_eff over its first time constants, for "
+                     "a cause not yet separated, and the bench adds a part that is even in the held value")
     assert 1 / 3 < residue / hand < 3
 
 
