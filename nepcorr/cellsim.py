@@ -267,6 +267,15 @@ def transfer(design: cell.Design, corner: str, point: dict, folder: Path) -> dic
             "quad_difference": difference}
 
 
+def paired(plus: np.ndarray, minus: np.ndarray, where: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Time, odd part and even part of two runs with an input of either sign, on the first run's time axis."""
+    t = plus[:, 0]
+    if len(t) < 100 or not np.all(np.diff(t) > 0) or minus[0, 0] > t[0] or minus[-1, 0] < t[-1]:
+        raise CellError(f"{where} wrote no usable time axis")
+    other = np.interp(t, minus[:, 0], minus[:, 1])
+    return t, (plus[:, 1] - other) / 2, (plus[:, 1] + other) / 2
+
+
 # Reset switch
 
 def switch_resistance(design: cell.Design, corner: str, folder: Path) -> float:
@@ -312,12 +321,10 @@ def clear(design: cell.Design, corner: str, folder: Path, start: float, end: flo
         values = run(clear_deck(design, corner, sign * start, end), where, f"clear at {corner}")
         need(values, "clear", f"clear at {corner} in {where}")
         runs[name] = read_columns(where / "clear.txt", 2)
-    t = runs["plus"][:, 0]
-    if len(t) < 100 or not np.all(np.diff(t) > 0) or runs["minus"][-1, 0] < t[-1] or t[-1] < end * 0.999:
-        raise CellError(f"clear at {corner} in {folder} wrote no usable time axis")
-    minus = np.interp(t, runs["minus"][:, 0], runs["minus"][:, 1])
-    return {"t": t.tolist(), "odd": ((runs["plus"][:, 1] - minus) / 2).tolist(),
-            "even": ((runs["plus"][:, 1] + minus) / 2).tolist(), "start_v": start}
+    t, odd, even = paired(runs["plus"], runs["minus"], f"clear at {corner} in {folder}")
+    if t[-1] < end * 0.999:
+        raise CellError(f"clear at {corner} in {folder} ends at {t[-1] * 1e9:.3f} ns, before {end * 1e9:.3f} ns")
+    return {"t": t.tolist(), "odd": odd.tolist(), "even": even.tolist(), "start_v": start}
 
 
 def clear_left(result: dict, after: float) -> float:
@@ -465,12 +472,8 @@ def pulse_current(design: cell.Design, corner: str, folder: Path, hold: float, a
     values = run(pulse_deck(design, corner, hold, amplitude, tau_m, centre, end), folder,
                  f"pulse transient at {corner}")
     need(values, "pulse", f"pulse transient at {corner}")
-    plus = read_columns(folder / "pulse_plus.txt", 2)
-    minus = read_columns(folder / "pulse_minus.txt", 2)
-    t = plus[:, 0]
-    if len(t) < 100 or not np.all(np.diff(t) > 0) or minus[0, 0] > t[0] or minus[-1, 0] < t[-1]:
-        raise CellError(f"pulse transient at {corner} in {folder} wrote no usable time axis")
-    current = (plus[:, 1] - np.interp(t, minus[:, 0], minus[:, 1])) / 2
+    t, current, _ = paired(read_columns(folder / "pulse_plus.txt", 2), read_columns(folder / "pulse_minus.txt", 2),
+                           f"pulse transient at {corner} in {folder}")
     return {"t": t.tolist(), "current": current.tolist(), "hold_v": hold}
 
 

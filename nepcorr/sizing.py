@@ -445,10 +445,15 @@ def window_current(transient: dict) -> tuple[np.ndarray, np.ndarray]:
     return t, current
 
 
+def output_tau(corner_raw: dict) -> float:
+    """tau_o at the code where it is least, of codes 0, 512 and 1023."""
+    return min(corner_raw[f"ac_{code}"]["tau_o"] for code in (0, 512, 1023))
+
+
 def held_at_clear(corner_raw: dict) -> float:
     """The leaky integrator's end value of the window, leaked on to the start of the clear."""
     ac = corner_raw["ac_512"]
-    tau_o = min(corner_raw[f"ac_{code}"]["tau_o"] for code in (0, 512, 1023))
+    tau_o = output_tau(corner_raw)
     t, current = window_current(corner_raw["pulse"])
     end_value = pulse.leaky_response(t, current, ac["c_eff"], tau_o)[-1]
     return float(end_value * math.exp(-(PERIOD - WINDOW_END) / tau_o))
@@ -461,7 +466,7 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     nodes = point["nodes"]
     ac = raw["ac_512"]
     c_eff, g_o = ac["c_eff"], ac["g_o"]
-    tau_o = min(raw[f"ac_{code}"]["tau_o"] for code in (0, 512, 1023))
+    tau_o = output_tau(raw)
     figures: dict = {"corner": corner}
 
     # Currents
