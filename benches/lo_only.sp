@@ -52,6 +52,7 @@ repeat 4
   meas tran window_outp find v(outp) at=6.25n
   meas tran window_outn find v(outn) at=6.25n
   let end = (window_outp - window_outn)*1000
+  let cm = (window_outp + window_outn)/2
   let now = $code
   let before = $last_code
   let before_end = ($last_end)
@@ -61,6 +62,7 @@ repeat 4
   set windows = "$&count"
   set final_code = "$&now"
   set final_end = "$&end"
+  set final_cm = "$&cm"
   if count eq 1
     set untrimmed = "$&end"
   end
@@ -116,11 +118,13 @@ let trim_ua = (2*trim_code - 1023)*v(sized_unit)[0]*1e-3
 let untrimmed_mv = $untrimmed
 let lo_part_mv = end_mv - rest
 let windows = $windows
+let end_cm_v = $final_cm
 echo "end_mv = $&end_mv"
 echo "trim_code = $&trim_code"
 echo "trim_ua = $&trim_ua"
 echo "untrimmed_mv = $&untrimmed_mv"
 echo "lo_part_mv = $&lo_part_mv"
 echo "windows = $&windows"
+echo "end_cm_v = $&end_cm_v"
 .endc
 .end

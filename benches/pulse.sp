@@ -53,6 +53,7 @@ repeat 4
   meas tran window_outp find v(outp) at=6.25n
   meas tran window_outn find v(outn) at=6.25n
   let end = (window_outp - window_outn)*1000
+  let cm = (window_outp + window_outn)/2
   let now = $code
   let before = $last_code
   let before_end = ($last_end)
@@ -62,6 +63,7 @@ repeat 4
   set windows = "$&count"
   set final_code = "$&now"
   set final_end = "$&end"
+  set final_cm = "$&cm"
   if count eq 1
     set untrimmed = "$&end"
   end
@@ -122,9 +124,11 @@ foreach run 1 2 3 4
   reset
   tran 10p 7.7n
   let out = (v(outp) - v(outn))*1000
+  let common = (v(outp) + v(outn))/2
   meas tran top max out from=1.25n to=6.25n
   meas tran bottom min out from=1.25n to=6.25n
   meas tran window_end find out at=6.25n
+  meas tran window_cm find common at=6.25n
   meas tran left find out at=7.5n
   meas tran drawn avg i(vdd) from=0 to=6.5n
 
@@ -138,6 +142,7 @@ foreach run 1 2 3 4
     set peak = "$&top"
     set held_fraction = "$&held"
     set supply = "$&supply"
+    set end_cm = "$&window_cm"
   end
   if $run eq 2
     set inverted_peak = "$&bottom"
@@ -205,6 +210,7 @@ let residue_mv = $residue
 let supply_ma = $supply
 let gain = $sum/4/(0.01*0.01)
 let trim_code = $final_code
+let end_cm_v = $end_cm
 echo "peak_mv = $&peak_mv"
 echo "inverted_peak_mv = $&inverted_peak_mv"
 echo "peak_early_mv = $&peak_early_mv"
@@ -214,5 +220,6 @@ echo "residue_mv = $&residue_mv"
 echo "supply_ma = $&supply_ma"
 echo "gain = $&gain"
 echo "trim_code = $&trim_code"
+echo "end_cm_v = $&end_cm_v"
 .endc
 .end
