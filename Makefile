@@ -83,9 +83,10 @@ check-rings: layouts
 signoff: layouts
 	signoff run -v $(CONFIG)
 
-# Run the LO-only row with 300 mismatch samples at tt through signoff sim
+# Run the LO-only row with 300 mismatch samples at each of MC_CORNERS through signoff sim
+MC_CORNERS ?= tt ff_hot
 mc: netlists benches
-	$(PYTHON) -m nepcorr.mc
+	@status=0; for corner in $(MC_CORNERS); do $(PYTHON) -m nepcorr.mc --corner $$corner || status=1; done; exit $$status
 
 # Copy the locked specification into the project
 lock:

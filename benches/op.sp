@@ -94,7 +94,9 @@ let margin = abs(@m.xdut.xmfr1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmfr
 let least = least + (margin - least)*(margin lt least)
 let margin = abs(@m.xdut.xmfr2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmfr2.msky130_fd_pr__nfet_01v8[vdsat])
 let least = least + (margin - least)*(margin lt least)
-let margin = abs(@m.xdut.xmft.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmft.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xdut.xmftp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmftp.msky130_fd_pr__nfet_01v8[vdsat])
+let least = least + (margin - least)*(margin lt least)
+let margin = abs(@m.xdut.xmftn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmftn.msky130_fd_pr__nfet_01v8[vdsat])
 let least = least + (margin - least)*(margin lt least)
 let margin = abs(@m.xdut.xmpf2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpf2.msky130_fd_pr__pfet_01v8[vdsat])
 let least = least + (margin - least)*(margin lt least)

@@ -95,29 +95,28 @@ class Design:
     vcasn_w: float = 8.0
     vcasn_l: float = 0.5
     vcasn_slave_fingers: int = 1
-    # CMFB, slow loop: triode pairs into G through a PMOS mirror of diode_fingers to mirror_fingers
+    # CMFB, slow loop: a triode pair on the outputs against one on VCM, each under a common-gate NMOS, whose
+    # difference a 1:1 PMOS mirror turns into G
     triode_w: float = 1.0
     triode_l: float = 2.0
-    cmfb_ratio: int = 3
-    cmfb_sense: int = 2
     cmfb_n_w: float = 4.0
     cmfb_n_l: float = 0.5
-    cmfb_p_w: float = 12.5
-    cmfb_p_l: float = 0.5
-    cmfb_diode_fingers: int = 1
-    cmfb_mirror_fingers: int = 1
-    cmfb_master_w: float = 12.0
-    cmfb_master_fingers: int = 2
+    cmfb_n_fingers: int = 4
+    cmfb_p_w: float = 12.0
+    cmfb_p_l: float = 2.0
     replica_slave_fingers: int = 1
-    # CMFB, fast loop: a pair against VCM whose sensed current sinks from the quad sources
-    fast_pair_w: float = 1.0
-    fast_pair_l: float = 0.3
-    fast_tail_fingers: int = 2
-    fast_diode_w: float = 4.0
+    # Share of a bleed finger's current in the replica that sets VBCM
+    replica_share: float = 1.0
+    # CMFB, fast loop: each output against VCM in a pair of its own, whose sensed currents sink from the quad
+    # sources
+    fast_pair_w: float = 2.0
+    fast_pair_l: float = 0.5
+    fast_tail_fingers: int = 1
+    fast_diode_w: float = 3.0
     fast_diode_l: float = 0.3
-    fast_sink_w: float = 1.2
+    fast_sink_w: float = 1.0
     fast_sink_l: float = 0.3
-    fast_sink_ratio: float = 1.75
+    fast_sink_ratio: float = 2.64
     # Integrating capacitor, two anti-parallel halves
     cint_w: float = 2.7
     cint_l: float = 2.7
@@ -149,8 +148,8 @@ class Design:
 
     @property
     def fast_sink_current(self) -> float:
-        """Current that each of the fast CMFB loop's sinks draws at balance."""
-        return self.ibias / self.ref_fingers * self.fast_tail_fingers / 2 * self.fast_sink_ratio
+        """Current that each of the fast CMFB loop's sinks draws at balance: half of both pairs' tails, mirrored."""
+        return self.ibias / self.ref_fingers * self.fast_tail_fingers * self.fast_sink_ratio
 
     @property
     def fine_bits(self) -> int:
@@ -223,31 +222,31 @@ def devices(design: Design) -> list[Device]:
     out.append(_pmos("MBCASP", "bias branches", "VCASP", "VCASP", "VDD", d.vcasp_w, d.vcasp_l, d.vcasp_fingers))
     out.append(_pmos("MBCASN", "bias branches", "VCASN", "VSS", "VDD", d.vcasn_w, d.vcasn_l))
 
-    # CMFB slow loop: at balance the sensed pair carries `sense` times the replica's current and the VCM pair
-    # `ratio` times it. The PMOS mirror copies a share of the sensed current into G, and G's diode takes the rest
-    # of the VCM pair's current.
-    ratio, sense = d.cmfb_ratio, d.cmfb_sense
-    out.append(_nmos("MTRP", "CMFB", "SA", "OUTP", "VSS", d.triode_w * sense, d.triode_l, sense))
-    out.append(_nmos("MTRN", "CMFB", "SA", "OUTN", "VSS", d.triode_w * sense, d.triode_l, sense))
-    out.append(_nmos("MTRC1", "CMFB", "SB", "VCM", "VSS", d.triode_w * ratio, d.triode_l, ratio))
-    out.append(_nmos("MTRC2", "CMFB", "SB", "VCM", "VSS", d.triode_w * ratio, d.triode_l, ratio))
-    out.append(_nmos("MCMA", "CMFB", "CMA", "VBCM", "SA", d.cmfb_n_w * sense, d.cmfb_n_l, sense))
-    out.append(_nmos("MCMB", "CMFB", "G", "VBCM", "SB", d.cmfb_n_w * ratio, d.cmfb_n_l, ratio))
-    out.append(_pmos("MPMA", "CMFB", "CMA", "CMA", "VDD", d.cmfb_p_w * d.cmfb_diode_fingers, d.cmfb_p_l,
-                     d.cmfb_diode_fingers))
-    out.append(_pmos("MPMB", "CMFB", "G", "CMA", "VDD", d.cmfb_p_w * d.cmfb_mirror_fingers, d.cmfb_p_l,
-                     d.cmfb_mirror_fingers))
-    out.append(_pmos("MPMG", "CMFB", "G", "G", "VDD", d.cmfb_master_w, d.load_l, d.cmfb_master_fingers))
+    # CMFB slow loop: at balance the sensed pair carries the VCM pair's current, and the 1:1 PMOS mirror returns it
+    # to G, which nothing else holds. G's high impedance gives the loop its DC gain, and the loads' gates
+    # compensate it there to VDD.
+    tw, tl = d.triode_w, d.triode_l
+    cw, cf = d.cmfb_n_w * d.cmfb_n_fingers, d.cmfb_n_fingers
+    out.append(_nmos("MTRP", "CMFB", "SA", "OUTP", "VSS", tw, tl))
+    out.append(_nmos("MTRN", "CMFB", "SA", "OUTN", "VSS", tw, tl))
+    out.append(_nmos("MTRC1", "CMFB", "SB", "VCM", "VSS", tw, tl))
+    out.append(_nmos("MTRC2", "CMFB", "SB", "VCM", "VSS", tw, tl))
+    out.append(_nmos("MCMA", "CMFB", "CMA", "VBCM", "SA", cw, d.cmfb_n_l, cf))
+    out.append(_nmos("MCMB", "CMFB", "G", "VBCM", "SB", cw, d.cmfb_n_l, cf))
+    out.append(_pmos("MPMA", "CMFB", "CMA", "CMA", "VDD", d.cmfb_p_w, d.cmfb_p_l))
+    out.append(_pmos("MPMB", "CMFB", "G", "CMA", "VDD", d.cmfb_p_w, d.cmfb_p_l))
 
-    # CMFB fast loop: the pair's sensed half feeds a PMOS and an NMOS mirror that sink from both quad sources.
+    # CMFB fast loop: each output is sensed against VCM by a pair with its own tail, so a differential swing
+    # leaves the summed current alone. The sum feeds a PMOS and an NMOS mirror that sink from both quad sources.
     # With the LO at rest a quad pair splits its source current evenly between the outputs, so the sinks move the
     # common mode only.
     pw, pl = d.fast_pair_w, d.fast_pair_l
-    out.append(_nmos("MFS1", "CMFB", "CF", "OUTP", "FS", pw, pl))
-    out.append(_nmos("MFS2", "CMFB", "CF", "OUTN", "FS", pw, pl))
-    out.append(_nmos("MFR1", "CMFB", "VDD", "VCM", "FS", pw, pl))
-    out.append(_nmos("MFR2", "CMFB", "VDD", "VCM", "FS", pw, pl))
-    out.append(_nmos("MFT", "CMFB", "FS", "IBIAS", "VSS", fw * d.fast_tail_fingers, fl, d.fast_tail_fingers))
+    tail_w = fw * d.fast_tail_fingers
+    for side in ("P", "N"):
+        number = "1" if side == "P" else "2"
+        out.append(_nmos(f"MFS{number}", "CMFB", "CF", f"OUT{side}", f"FS{side}", pw, pl))
+        out.append(_nmos(f"MFR{number}", "CMFB", "VDD", "VCM", f"FS{side}", pw, pl))
+        out.append(_nmos(f"MFT{side}", "CMFB", f"FS{side}", "IBIAS", "VSS", tail_w, fl, d.fast_tail_fingers))
     out.append(_pmos("MPF1", "CMFB", "CF", "CF", "VDD", d.fast_diode_w, d.fast_diode_l))
     out.append(_pmos("MPF2", "CMFB", "NF", "CF", "VDD", d.fast_diode_w, d.fast_diode_l))
     out.append(_nmos("MNF", "CMFB", "NF", "NF", "VSS", d.fast_sink_w, d.fast_sink_l))
@@ -257,9 +256,9 @@ def devices(design: Design) -> list[Device]:
 
     # Replica of the sensed branch sets VBCM, fed from the bleed mirror
     rf = d.replica_slave_fingers
-    out.append(_pmos("MPBCM", "bias branches", "VBCM", "PBLEED", "VDD", bw * rf, bl, rf))
-    out.append(_nmos("MCMR", "bias branches", "VBCM", "VBCM", "SR", d.cmfb_n_w, d.cmfb_n_l))
-    out.append(_nmos("MTRR", "bias branches", "SR", "VCM", "VSS", d.triode_w * 2, d.triode_l, 2))
+    out.append(_pmos("MPBCM", "bias branches", "VBCM", "PBLEED", "VDD", round(bw * rf * d.replica_share, 2), bl, rf))
+    out.append(_nmos("MCMR", "bias branches", "VBCM", "VBCM", "SR", cw, d.cmfb_n_l, cf))
+    out.append(_nmos("MTRR", "bias branches", "SR", "VCM", "VSS", tw * 2, tl, 2))
 
     # Reset switch with half-size dummies on each side
     sw, sl, sf = d.switch_nw, d.switch_l, d.switch_fingers

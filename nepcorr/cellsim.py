@@ -27,7 +27,7 @@ PRINTED = re.compile(r"^\s*(\S+)\s+=\s+([-+0-9.eE]+|[-+]?nan|[-+]?inf)(\s+(at|fr
 
 # Devices held in saturation, whose VDS - VDSAT the headroom counts
 SATURATED = ["MTAIL", "MRFP", "MRFN", "MBA", "MBAC", "MBB", "MBBC", "MQ1", "MQ2", "MQ3", "MQ4", "MCNP", "MCNN",
-             "MLP", "MLN", "MCPP", "MCPN", "MCMA", "MCMB", "MPMB", "MFS1", "MFS2", "MFR1", "MFR2", "MFT", "MPF2",
+             "MLP", "MLN", "MCPP", "MCPN", "MCMA", "MCMB", "MPMB", "MFS1", "MFS2", "MFR1", "MFR2", "MFTP", "MFTN", "MPF2",
              "MNSA", "MNSB", "MPBCM", "MNBLEED", "MNCASP", "MNCASN", "MNDACC", "MNDACF"] + \
     [f"MDAC{bit}" for bit in range(cell.BITS)]
 
@@ -113,23 +113,27 @@ def run(deck: str, folder: Path, what: str) -> dict[str, float]:
 
 # Operating point
 
+HOLD = "VHOLD OUTP OUTN 0\n"
+
+
 def op_deck(design: cell.Design, corner: str, code: int = 512, reset: bool = True, rf_cm: float = RF_CM,
             seed: int | None = None, held: bool = False) -> str:
-    """The cell at its DC point; held ties both outputs to VCM through sources that read their currents."""
+    """The cell at its DC point; held joins the outputs through a source that reads the difference current and
+    leaves the common mode to the CMFB."""
     check_code(code)
     text = "sizing operating point\n" + header(corner, seed) + cell.subcircuit(design)
     text += sources(design, code, reset, rf_cm)
     if held:
-        text += "VHOLDP OUTP VCM 0\nVHOLDN OUTN VCM 0\n"
+        text += HOLD
     text += cell.instance() + "\n.control\nop\n"
     nodes = ["OUTP", "OUTN"] + [f"xdut.{node}" for node in
-                                 ["TAIL", "XA", "XB", "DP", "DN", "YP", "YN", "SA", "SB", "SR", "FS"] + cell.BIAS_NODES
+                                 ["TAIL", "XA", "XB", "DP", "DN", "YP", "YN", "SA", "SB", "SR", "FSP", "FSN"] + cell.BIAS_NODES
                                  if node != "IBIAS"] + ["IBIAS"]
     for node in nodes:
         text += f"print v({node})\n"
     text += "print i(VDD)\n"
     if held:
-        text += "print i(VHOLDP) i(VHOLDN)\n"
+        text += "print i(VHOLD)\n"
     for device in cell.devices(design):
         text += "print " + " ".join(probe(device, quantity) for quantity in QUANTITIES) + "\n"
     return text + ".endc\n.end\n"
@@ -149,7 +153,9 @@ def operating_point(design: cell.Design, corner: str, folder: Path, **options) -
             raise CellError(f"{where}: ngspice printed no v({name})")
     point["supply"] = -need(values, "i(vdd)", where)
     if options.get("held"):
-        point["held_currents"] = (need(values, "i(vholdp)", where), need(values, "i(vholdn)", where))
+        # The source carries what the cell drives into OUTP and draws from OUTN
+        held = need(values, "i(vhold)", where)
+        point["held_currents"] = (held, -held)
     for device in cell.devices(design):
         point["devices"][device.name] = {quantity: need(values, probe(device, quantity), where)
                                          for quantity in QUANTITIES}
@@ -182,14 +188,14 @@ def bias_margins(point: dict) -> dict[str, float]:
 # Output admittance
 
 def ac_deck(design: cell.Design, corner: str, code: int = 512, dac: bool = True, cint: bool = True) -> str:
-    """A differential AC current into the outputs with RST released and the outputs held at VCM in DC."""
+    """A differential AC current into the outputs with RST released, the difference held at zero in DC."""
     check_code(code)
     shown = replace(design, cint_units=design.cint_units if cint else 0)
     text = "sizing output admittance\n" + header(corner) + cell.subcircuit(shown, dac=dac)
     text += sources(shown, code, reset=False)
 
-    # Hold the DC point at VCM through inductors that open above a few kHz
-    text += "LHOLDP OUTP VCM 1e6\nLHOLDN OUTN VCM 1e6\n"
+    # Hold the DC difference through an inductor that opens above a few kHz, and leave the common mode to the CMFB
+    text += "LHOLD OUTP OUTN 1e6\n"
     text += "IACP 0 OUTP dc 0 ac 0.5\nIACN 0 OUTN dc 0 ac -0.5\n"
     text += f"CLOADP OUTP 0 {LOAD_CAP:g}\nCLOADN OUTN 0 {LOAD_CAP:g}\n"
     text += cell.instance() + "\n.control\n"
@@ -296,17 +302,20 @@ def switch_resistance(design: cell.Design, corner: str, folder: Path) -> float:
 CLEAR_EDGE = (10e-12, 60e-12)
 
 
-def clear_deck(design: cell.Design, corner: str, start: float, end: float) -> str:
+def clear_deck(design: cell.Design, corner: str, start: float, end: float, g: float) -> str:
     """The cell at code 512, its outputs set `start` apart about VCM with RST released, then RST asserted by the
-    benches' edge; the run writes the output difference."""
+    benches' edge; the run writes the output difference. G starts at `g`, its value at the cell's DC point,
+    because with both outputs set the slow CMFB loop is open and would take G to a rail."""
     if not 0 < abs(start) < VDD / 2:
         raise CellError(f"the outputs can't be set {start:g} V apart")
+    if not 0 < g < VDD:
+        raise CellError(f"G can't start at {g:g} V")
     rise, top = CLEAR_EDGE
     text = "sizing clear\n" + header(corner) + cell.subcircuit(design)
     lines = [line for line in sources(design, 512, reset=False).splitlines() if not line.startswith("VRST")]
     text += "\n".join(lines) + "\n"
     text += f"VRST RST 0 PWL(0 0 {rise:g} 0 {top:g} {VDD:g})\nVRSTB RSTB 0 PWL(0 {VDD:g} {rise:g} {VDD:g} {top:g} 0)\n"
-    text += f".ic v(OUTP)={VCM + start / 2:.6g} v(OUTN)={VCM - start / 2:.6g}\n"
+    text += f".ic v(OUTP)={VCM + start / 2:.6g} v(OUTN)={VCM - start / 2:.6g} v(xdut.G)={g:.6g}\n"
     text += cell.instance() + "\n.control\nset wr_singlescale\n"
     text += f"tran 1p {end:g}\nlet difference = v(OUTP) - v(OUTN)\nwrdata clear.txt difference\necho clear = 1\n"
     return text + ".endc\n.end\n"
@@ -315,10 +324,11 @@ def clear_deck(design: cell.Design, corner: str, start: float, end: float) -> st
 def clear(design: cell.Design, corner: str, folder: Path, start: float, end: float = 2e-9) -> dict:
     """The clear from +start and from -start; its odd part is the decay of the set difference, and its even part
     the cell's own difference at rest, which the trim moves."""
+    g = operating_point(design, corner, folder / "op")["nodes"]["G"]
     runs = {}
     for sign, name in ((1, "plus"), (-1, "minus")):
         where = folder / name
-        values = run(clear_deck(design, corner, sign * start, end), where, f"clear at {corner}")
+        values = run(clear_deck(design, corner, sign * start, end, g), where, f"clear at {corner}")
         need(values, "clear", f"clear at {corner} in {where}")
         runs[name] = read_columns(where / "clear.txt", 2)
     t, odd, even = paired(runs["plus"], runs["minus"], f"clear at {corner} in {folder}")
@@ -417,85 +427,90 @@ CM_STEP_TIMES = [3.25e-9, 3.5e-9, 3.75e-9, 4e-9, 4.5e-9, 5e-9, 6e-9, 8e-9, 12e-9
 
 
 def cm_step(design: cell.Design, corner: str, folder: Path, step: float = 5e-6) -> dict:
+    """The common mode's response to a current step into both outputs: its peak, the undershoot after it and what
+    is left at the end, each of the last two as a share of the peak. The slow loop's DC gain returns the common
+    mode to its start."""
     values = run(cm_step_deck(design, corner, step), folder, f"common-mode step at {corner}")
     where = f"common-mode step at {corner} in {folder}"
     start, top, bottom = (need(values, name, where) for name in ("start", "top", "bottom"))
     final, mid = need(values, "final", where), need(values, "mid", where)
-    rise = final - start
-    if rise <= 0:
-        raise CellError(f"{where}: a positive current step moved the common mode by {rise * 1e3:.2f} mV")
+    peak = top - start
+    if peak <= 0:
+        raise CellError(f"{where}: a positive current step moved the common mode by {peak * 1e3:.2f} mV at most")
     samples = [[time * 1e9, (need(values, f"at{index}", where) - start) * 1e3]
                for index, time in enumerate(CM_STEP_TIMES)]
-    return {"shift_mv": rise * 1e3, "overshoot": (top - final) / rise, "undershoot": max(start - bottom, 0.0) / rise,
+    return {"peak_mv": peak * 1e3, "undershoot": max(start - bottom, 0.0) / peak, "left": abs(final - start) / peak,
             "drift_mv": abs(final - mid) * 1e3, "step_ua": step * 1e6, "samples_ns_mv": samples}
 
 
 # Cell with its outputs held
 
-def held_deck(design: cell.Design, corner: str, title: str, hold: float, inputs: str) -> str:
-    """The cell at code 512 with RST released, the given RF and LO sources, and both outputs held at `hold`
-    by sources whose difference current the deck reads; the text ends where the control block begins."""
-    if not 0 < hold < VDD:
-        raise CellError(f"the outputs can't be held at {hold:g} V")
+def held_deck(design: cell.Design, corner: str, title: str, inputs: str) -> str:
+    """The cell at code 512 with RST released and the given RF and LO sources. A source joins the outputs and
+    reads the difference current, and the CMFB holds the common mode; the text ends where the control block
+    begins."""
     text = f"{title}\n" + header(corner) + cell.subcircuit(design) + inputs
     lines = [line for line in sources(design, 512, reset=False).splitlines()
              if not line.startswith(("VRFP", "VRFN", "VLOP", "VLON"))]
     text += "\n".join(lines) + "\n"
-    return text + f"VHOLDP OUTP 0 {hold:g}\nVHOLDN OUTN 0 {hold:g}\n" + cell.instance() + "\n.control\n"
+    return text + HOLD + cell.instance() + "\n.control\n"
+
+
+# The difference current I(OUTP) - I(OUTN) that the cell drives into the joined outputs
+HELD_DIFFERENCE = "2*i(VHOLD)"
 
 
 # Pulse transient
 
-def pulse_deck(design: cell.Design, corner: str, hold: float, amplitude: float, tau_m: float, centre: float,
-               end: float) -> str:
-    """The synchronized pulses of the pulse bench with both outputs held at `hold`, once with RF and once with
-    RF inverted; each run writes the held outputs' difference current."""
+def pulse_deck(design: cell.Design, corner: str, amplitude: float, tau_m: float, centre: float, end: float) -> str:
+    """The synchronized pulses of the pulse bench with the outputs joined, once with RF and once with RF inverted;
+    each run writes the difference current."""
     shape = ("(1 - 4*pi*((time - {centre})/{width})^2)*exp(-2*pi*((time - {centre})/{width})^2)")
     inputs = f".param rf_sign=1 height={amplitude:g} width={tau_m:g} centre={centre:g}\n"
     inputs += f"BRFP RFP 0 V={RF_CM:g} + {{rf_sign*height/2}}*{shape}\n"
     inputs += f"BRFN RFN 0 V={RF_CM:g} - {{rf_sign*height/2}}*{shape}\n"
     inputs += f"BLOP LOP 0 V={LO_CM:g} + {{height/2}}*{shape}\n"
     inputs += f"BLON LON 0 V={LO_CM:g} - {{height/2}}*{shape}\n"
-    text = held_deck(design, corner, "sizing pulse transient", hold, inputs)
+    text = held_deck(design, corner, "sizing pulse transient", inputs)
     text += "set wr_singlescale\n"
     for sign, name in ((1, "plus"), (-1, "minus")):
-        text += f"alterparam rf_sign = {sign}\nreset\ntran 5p {end:g}\nlet difference = i(VHOLDP) - i(VHOLDN)\n"
+        text += f"alterparam rf_sign = {sign}\nreset\ntran 5p {end:g}\nlet difference = {HELD_DIFFERENCE}\n"
         text += f"wrdata pulse_{name}.txt difference\ndestroy all\n"
     text += "echo pulse = 1\n"
     return text + ".endc\n.end\n"
 
 
-def pulse_current(design: cell.Design, corner: str, folder: Path, hold: float, amplitude: float, tau_m: float,
-                  centre: float, end: float) -> dict:
+def pulse_current(design: cell.Design, corner: str, folder: Path, amplitude: float, tau_m: float, centre: float,
+                  end: float) -> dict:
     """The differential output current I(DN) - I(DP) of the pulse, as half the difference of the runs with RF and
     with RF inverted, so the DC offset current drops out."""
-    values = run(pulse_deck(design, corner, hold, amplitude, tau_m, centre, end), folder,
+    values = run(pulse_deck(design, corner, amplitude, tau_m, centre, end), folder,
                  f"pulse transient at {corner}")
     need(values, "pulse", f"pulse transient at {corner}")
     t, current, _ = paired(read_columns(folder / "pulse_plus.txt", 2), read_columns(folder / "pulse_minus.txt", 2),
                            f"pulse transient at {corner} in {folder}")
-    return {"t": t.tolist(), "current": current.tolist(), "hold_v": hold}
+    return {"t": t.tolist(), "current": current.tolist()}
 
 
 # DC multiplier gain
 
-def dc_gain_deck(design: cell.Design, corner: str, hold: float, step: float) -> str:
-    """The cell with DC inputs of +-step on RF and LO in the four pairings, outputs held at `hold`."""
+def dc_gain_deck(design: cell.Design, corner: str, step: float) -> str:
+    """The cell with DC inputs of +-step on RF and LO in the four pairings, the outputs joined."""
     if not 0 < step < 0.05:
         raise CellError(f"a DC step of {step:g} V is not a small signal")
     inputs = ".param rf_in=0 lo_in=0\n"
     inputs += (f"VRFP RFP 0 {{{RF_CM:g} + rf_in/2}}\nVRFN RFN 0 {{{RF_CM:g} - rf_in/2}}\n"
                f"VLOP LOP 0 {{{LO_CM:g} + lo_in/2}}\nVLON LON 0 {{{LO_CM:g} - lo_in/2}}\n")
-    text = held_deck(design, corner, "sizing DC multiplier gain", hold, inputs)
+    text = held_deck(design, corner, "sizing DC multiplier gain", inputs)
     for index, (rf_sign, lo_sign) in enumerate(((1, 1), (1, -1), (-1, 1), (-1, -1))):
         text += (f"alterparam rf_in = {rf_sign * step:g}\nalterparam lo_in = {lo_sign * step:g}\nreset\nop\n"
-                 f"let held{index} = i(VHOLDP) - i(VHOLDN)\nprint held{index}\n")
+                 f"let held{index} = {HELD_DIFFERENCE}\nprint held{index}\n")
     return text + ".endc\n.end\n"
 
 
-def dc_gain(design: cell.Design, corner: str, folder: Path, hold: float, step: float = 0.005) -> float:
+def dc_gain(design: cell.Design, corner: str, folder: Path, step: float = 0.005) -> float:
     """d2 (I(DN) - I(DP)) / (d v_rf d v_lo) of the whole cell at DC, from four operating points."""
-    values = run(dc_gain_deck(design, corner, hold, step), folder, f"DC multiplier gain at {corner}")
+    values = run(dc_gain_deck(design, corner, step), folder, f"DC multiplier gain at {corner}")
     where = f"DC multiplier gain at {corner} in {folder}"
     held = [need(values, f"held{index}", where) for index in range(4)]
     return (held[0] - held[1] - held[2] + held[3]) / (4 * step * step)

@@ -76,13 +76,14 @@ def signoff_bounds(path: Path, corner: str = CORNER) -> tuple[float, float]:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m nepcorr.mc", description=__doc__)
     parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--corner", default=CORNER, help="corner of the specification to run")
     parser.add_argument("--no-run", action="store_true", help="read the runs of an earlier signoff sim")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of signoff sim's lo_only runs")
     args = parser.parse_args(argv)
 
     # Run the row through signoff
     if not args.no_run:
-        command = ["signoff", "sim", CONFIG, "lo_only", "--schematic", "--corner", CORNER,
+        command = ["signoff", "sim", CONFIG, "lo_only", "--schematic", "--corner", args.corner,
                    "--samples", str(args.samples)]
         print("running", " ".join(command), flush=True)
         result = subprocess.run(command, capture_output=True, text=True)
@@ -94,13 +95,13 @@ def main(argv: list[str] | None = None) -> int:
 
     # Read every sample and compare with signoff's own figure
     try:
-        values = read_samples(args.runs / "lo_only", CORNER, args.samples)
+        values = read_samples(args.runs / "lo_only", args.corner, args.samples)
         figures = statistics(values)
-        low, high = signoff_bounds(args.runs / "values.csv")
+        low, high = signoff_bounds(args.runs / "values.csv", args.corner)
     except MonteCarloError as error:
         print(f"FAIL mc: {error}")
         return 1
-    print(f"\n| {args.samples} samples at {CORNER} | mV |\n| --- | --- |")
+    print(f"\n| {args.samples} samples at {args.corner} | mV |\n| --- | --- |")
     for label, key in (("mean", "mean"), ("3 sigma", "three_sigma"), ("|mean +- 3 sigma|", "worst"),
                        ("least sample", "least"), ("greatest sample", "greatest")):
         print(f"| {label} | {figures[key]:.3f} |")
@@ -111,9 +112,9 @@ def main(argv: list[str] | None = None) -> int:
         print("FAIL mc: the statistics of the sample runs disagree with signoff's")
         return 1
     if figures["worst"] > LIMIT_MV:
-        print(f"\nFAIL mc: the row misses its limit of {LIMIT_MV:g} mV at {CORNER} with {args.samples} samples.")
+        print(f"\nFAIL mc: the row misses its limit of {LIMIT_MV:g} mV at {args.corner} with {args.samples} samples.")
         return 1
-    print(f"\nPASS mc: the row meets its limit of {LIMIT_MV:g} mV at {CORNER} with {args.samples} samples.")
+    print(f"\nPASS mc: the row meets its limit of {LIMIT_MV:g} mV at {args.corner} with {args.samples} samples.")
     return 0
 
 

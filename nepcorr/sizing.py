@@ -49,20 +49,26 @@ LIMITS = {
     "dac_area_um2": 300.0,
     "dac_g_o_share": 0.10,
     "dac_c_eff_share": 0.03,
-    "overshoot_low": 0.15,
-    "overshoot_high": 0.30,
+    "cm_undershoot": 0.30,
+    "cm_left": 0.10,
+    "cm_seeds_mv": 30.0,
+    "quad_sigma_share": 0.05,
 }
 
 # Operating point of the plan
 TAIL_CURRENT = 1.4e-3
 QUAD_CURRENT = 125e-6
 QUAD_VDS = 0.22
-LOAD_VSD = 0.335
+LOAD_VSD = 0.355
 VCASN_TARGET = 1.675
 FINGER_CURRENT = 25e-6
 
-# Length of the fast CMFB loop's mirrors
-FAST_MIRROR_L = 0.15
+# Lengths of the CMFB loops' mirrors
+FAST_MIRROR_L = 0.3
+CMFB_MIRROR_L = 2.0
+
+# Finger counts of the bleeds' reference, in the NMOS slave of IBIAS and in the PMOS diode
+BLEED_REFERENCE_FINGERS = 8
 
 # Smallest MiM unit that the mim_array primitive draws
 CINT_SIDE_MIN = 2.0
@@ -107,8 +113,8 @@ def split(width: float, finger: float = 5.0) -> int:
 
 # Sizes from the tables at tt
 
-def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.559e-6, switch_pw: float = 13.5,
-           cint_side: float = 2.79, tail_fingers: int = 61, bleed_slave_scale: float = 1.024,
+def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.687e-6, switch_pw: float = 13.5,
+           cint_side: float = 2.5, tail_fingers: int = 61, bleed_slave_scale: float = 1.024,
            fast_sink_ratio: float = 2.639, quad_gm_id: float = 15.0, pcas_gm_id: float = 12.0) -> cell.Design:
     """Every size of the cell from the plan's currents and the tt tables."""
     nfet, pfet = tables("tt")
@@ -129,13 +135,14 @@ def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.559e-6, switch_
     rf_w = grid(rf_w, 0.05)
     rf_fingers = split(rf_w)
 
-    # Fast CMFB loop: a 50 uA pair whose sensed half sinks fast_sink_ratio times its current from each quad
-    # source, at gm/ID 10 in the pair and 8 in the mirrors
-    fast_tail_fingers = 2
-    sensed = fast_tail_fingers * FINGER_CURRENT / 2
-    fast_pair_w, _ = width_at_gm_id(nfet, sensed / 2, 0.3, 10.0, 0.3, 0.35)
-    fast_diode_w, _ = width_at_gm_id(pfet, sensed, FAST_MIRROR_L, 8.0, 1.0)
-    fast_sink_w, _ = width_at_gm_id(nfet, sensed, FAST_MIRROR_L, 8.0, 0.8)
+    # Fast CMFB loop: two pairs of one 25 uA tail finger each, each output against VCM, whose summed sensed halves
+    # sink fast_sink_ratio times their current from each quad source. The pairs sit at gm/ID 11 and the mirrors at
+    # gm/ID 7, at lengths that keep the sinks' mismatch a small share of the quad current.
+    fast_tail_fingers = 1
+    sensed = 2 * fast_tail_fingers * FINGER_CURRENT / 2
+    fast_pair_w, _ = width_at_gm_id(nfet, sensed / 2, 0.5, 11.0, 0.3, 0.35)
+    fast_diode_w, _ = width_at_gm_id(pfet, sensed, FAST_MIRROR_L, 7.0, 1.0)
+    fast_sink_w, _ = width_at_gm_id(nfet, sensed, FAST_MIRROR_L, 7.0, 0.8)
     sink = replace(design, fast_tail_fingers=fast_tail_fingers, fast_sink_ratio=fast_sink_ratio).fast_sink_current
     notes["fast"] = f"fast CMFB sinks {sink * 1e6:.1f} uA from each quad source at balance"
 
@@ -166,7 +173,7 @@ def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.559e-6, switch_
     fine_current = coarse_current * fine_ratio / 4
     dac_total = 15 * coarse_current + 63 * fine_current
     load_current = quad_pair - dac_total / 2
-    load_w, load_vsg = width_at_gm_id(pfet, load_current, 0.5, 8.0, LOAD_VSD)
+    load_w, _ = width_at_gm_id(pfet, load_current, 0.5, 8.0, LOAD_VSD)
     load_w = grid(load_w, 0.08)
 
     # PMOS cascode at its gm/ID target with its source at the load drain
@@ -178,17 +185,15 @@ def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.559e-6, switch_
     vcasp_w = grid(width_for(pfet, FINGER_CURRENT, 0.5, cellsim.VDD - vcasp_target, cellsim.VDD - vcasp_target))
     notes["vcasp"] = f"VCASP target {vcasp_target:.3f} V"
 
-    # Slow CMFB loop: one triode finger in each sensed device at about 0.08 V, and a 4 to 1 PMOS mirror into G,
-    # so that the fast loop sets the step response
-    triode_w = max(grid(width_for(nfet, FINGER_CURRENT / 2, 0.3, cellsim.VCM, 0.08), 0.01), 0.43)
+    # Slow CMFB loop: triode fingers of 1 by 2 um, cascodes of four gm/ID-12 fingers and a 1:1 PMOS mirror at
+    # L = 2 um and gm/ID 5.5, sized so that their mismatch moves the output common mode by about 10 mV at 1 sigma
+    triode_w, triode_l = 1.0, 2.0
     cmfb_n_w, _ = width_at_gm_id(nfet, FINGER_CURRENT, 0.5, 12.0, 0.45, 0.1)
-    sense, ratio, diode_fingers, mirror_fingers = 1, 1, 4, 1
-    cmfb_p_w, _ = width_at_gm_id(pfet, FINGER_CURRENT * sense / diode_fingers, 0.5, 10.0, 1.0)
+    cmfb_p_w, _ = width_at_gm_id(pfet, FINGER_CURRENT, CMFB_MIRROR_L, 5.5, 1.2)
 
-    # G's diode copies the loads' VSG at the VCM pair's current less the mirrored share
-    gate_current = FINGER_CURRENT * (ratio - sense * mirror_fingers / diode_fingers)
-    master_w = grid(width_for(pfet, gate_current, 0.5, load_vsg, load_vsg), 0.04)
-    notes["cmfb"] = f"loads' VSG {load_vsg:.3f} V, copied by G's diode at {gate_current * 1e6:.2f} uA"
+    # VBCM's replica runs at 0.8 of a bleed finger, so that the triode fingers see 0.1 to 0.2 V and the cascodes'
+    # drains keep their headroom under the PMOS mirror's VSG
+    replica_share = 0.8
 
     # Trim DAC: coarse master of 4 units at the coarse current, fed from IBIAS
     dac_w, dac_l = 3.0, 1.0
@@ -202,13 +207,13 @@ def choose(fine_ratio: float = 1 / 14, coarse_current: float = 1.559e-6, switch_
     design = replace(
         design, finger_w=finger_w, finger_l=0.5, tail_fingers=tail_fingers, rf_w=rf_w, rf_l=0.15,
         rf_fingers=rf_fingers, quad_w=quad_w, quad_l=0.5, quad_fingers=4, bleed_w=bleed_w, bleed_l=0.5,
-        bleed_out=bleed_out, bleed_cascode_w=bleed_w, bleed_cascode_l=0.3, ncas_w=ncas_w, ncas_l=0.3,
+        bleed_out=bleed_out, bleed_ref=BLEED_REFERENCE_FINGERS, bleed_ref_fingers=BLEED_REFERENCE_FINGERS,
+        bleed_cascode_w=bleed_w, bleed_cascode_l=0.3, ncas_w=ncas_w, ncas_l=0.3,
         ncas_fingers=split(ncas_w), load_w=load_w, load_l=0.5, load_fingers=split(load_w, 8.0), pcas_w=pcas_w,
         pcas_l=0.3, pcas_fingers=split(pcas_w), vcasp_w=vcasp_w, vcasp_l=0.5, vcasn_w=vcasn_w, vcasn_l=0.5,
-        triode_w=triode_w, triode_l=0.3, cmfb_ratio=ratio, cmfb_sense=sense, cmfb_n_w=grid(cmfb_n_w), cmfb_n_l=0.5,
-        cmfb_p_w=grid(cmfb_p_w), cmfb_p_l=0.5, cmfb_diode_fingers=diode_fingers, cmfb_mirror_fingers=mirror_fingers,
-        cmfb_master_w=master_w, cmfb_master_fingers=split(master_w, 8.0), fast_pair_w=grid(fast_pair_w),
-        fast_pair_l=0.3, fast_tail_fingers=fast_tail_fingers, fast_diode_w=grid(fast_diode_w), fast_diode_l=FAST_MIRROR_L,
+        triode_w=triode_w, triode_l=triode_l, cmfb_n_w=grid(cmfb_n_w), cmfb_n_l=0.5, cmfb_n_fingers=4, replica_share=replica_share,
+        cmfb_p_w=grid(cmfb_p_w, 0.04), cmfb_p_l=CMFB_MIRROR_L, fast_pair_w=grid(fast_pair_w),
+        fast_pair_l=0.5, fast_tail_fingers=fast_tail_fingers, fast_diode_w=grid(fast_diode_w), fast_diode_l=FAST_MIRROR_L,
         fast_sink_w=grid(fast_sink_w), fast_sink_l=FAST_MIRROR_L, fast_sink_ratio=fast_sink_ratio, cint_w=cint_side,
         cint_l=cint_side, switch_pw=switch_pw, switch_nw=2.0, switch_l=0.15, switch_fingers=2, dac_w=dac_w,
         dac_l=dac_l, bleed_slave_scale=bleed_slave_scale, dac_coarse_slave_w=coarse_slave_w, dac_coarse_slave_l=0.5, fine_diode_w=fine_diode_w,
@@ -414,16 +419,13 @@ def simulate(design: cell.Design, folder: Path, workers: int, choice: pulse.Puls
         raw[corner]["transfer"] = cellsim.transfer(design, corner, point, folder / corner / "transfer")
         raw[corner]["dac"] = cellsim.dac_currents(design, corner, point, folder / corner / "dac")
 
-    # Pulse transients, with the outputs held at the corner's own common mode, because the fast CMFB loop moves
-    # the quad current with the outputs' common mode
+    # Pulse transients with the outputs joined, so the CMFB holds their common mode as in the benches
     jobs = []
     for corner in CORNERS:
-        nodes = raw[corner]["op"]["nodes"]
-        hold = (nodes["OUTP"] + nodes["OUTN"]) / 2
         jobs.append(Job("pulse", corner, str(folder / corner / "pulse"),
-                        {"hold": hold, "amplitude": pulse.amplitude_for_pp(VPP), "tau_m": choice.tau_m,
-                         "centre": CENTRE, "end": WINDOW_END}))
-        jobs.append(Job("dc_gain", corner, str(folder / corner / "dc_gain"), {"hold": hold}))
+                        {"amplitude": pulse.amplitude_for_pp(VPP), "tau_m": choice.tau_m, "centre": CENTRE,
+                         "end": WINDOW_END}))
+        jobs.append(Job("dc_gain", corner, str(folder / corner / "dc_gain"), {}))
     for job, result in zip(jobs, run_all(design, jobs, workers)):
         raw[job.corner][job.kind] = result
 
@@ -523,7 +525,6 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     figures["k_small_ma_v2"] = small_signal_gain(raw["transfer"], bleed) * 1e3
     figures["k_dc_ma_v2"] = raw["dc_gain"] * 1e3
     figures["k_tables_ma_v2"] = table_gain(corner, point, design) * 1e3
-    figures["pulse_hold_v"] = transient["hold_v"]
     figures["v_ideal_mv"] = k * integral / (2 * c_eff) * 1e3
 
     # Leaky integrator over the window with the transient's current
@@ -562,7 +563,8 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     residue_trim = 2 * fine_step * r_on / 2
     figures["residue_mv"] = (residue_clear + residue_trim) * 1e3
 
-    # Mismatch: the difference current with the outputs held at VCM
+    # Mismatch: the difference current with the outputs joined, and the common mode and quad current that the
+    # CMFB leaves in each seed
     figures["sigma_pelgrom_ua"] = {name: value * 1e6 for name, value in pelgrom_sigma(design, point).items()}
     seeds = raw["seeds"]
     if seeds:
@@ -577,6 +579,15 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
         figures["mean_ua"] = mean * 1e6
         figures["seeds"] = len(seeds)
         figures["quad_side_seeds_ua"] = [float(np.mean(quads)) * 1e6, float(np.std(quads, ddof=1)) * 1e6]
+        # The quad current of both sides together, because the RF pair's offset only moves it between them
+        both = np.array([sum(run["devices"][name]["id"] for name in ("MQ1", "MQ2", "MQ3", "MQ4")) / 2
+                         for run in seeds])
+        figures["quad_seeds_ua"] = [float(np.mean(both)) * 1e6, float(np.std(both, ddof=1)) * 1e6]
+        figures["quad_sigma_share"] = float(np.std(both, ddof=1) / np.mean(both))
+        common = [(run["nodes"]["OUTP"] + run["nodes"]["OUTN"]) / 2 - cellsim.VCM for run in seeds]
+        cm_mean, cm_sigma, cm_worst = spread(common)
+        figures["cm_seeds_mv"] = [cm_mean * 1e3, cm_sigma * 1e3]
+        figures["cm_seeds_worst_mv"] = cm_worst * 1e3
         worst = max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))
         figures["untrimmed_3sigma_mv"] = pulse.dc_step_response(worst, WINDOW, c_eff, tau_o) * 1e3
         span = min(abs(difference[0]), abs(difference[-1]))
@@ -598,6 +609,15 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     figures["supply_ma"] = point["supply"] * 1e3
     figures["supply_parts_ua"] = supply_parts(design, point)
     return figures
+
+
+def spread(values) -> tuple[float, float, float]:
+    """Mean, sample sigma, and the larger of abs(mean - 3 sigma) and abs(mean + 3 sigma)."""
+    data = np.asarray(values, dtype=float)
+    if len(data) < 2 or not np.all(np.isfinite(data)):
+        raise SizingError(f"a spread needs two or more finite values, not {len(data)}")
+    mean, sigma = float(np.mean(data)), float(np.std(data, ddof=1))
+    return mean, sigma, max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))
 
 
 def supply_parts(design: cell.Design, point: dict) -> dict[str, float]:
@@ -648,13 +668,19 @@ def closes(figures: dict, design: cell.Design) -> list[str]:
         misses.append(f"residue {figures['residue_mv']:.4g} mV is over {LIMITS['residue_mv']:g} mV")
     if over(figures["supply_ma"], LIMITS["supply_ma"]):
         misses.append(f"supply {figures['supply_ma']:.4g} mA is over {LIMITS['supply_ma']:g} mA")
-    overshoot = figures["cm_step"]["overshoot"]
-    if over(overshoot, LIMITS["overshoot_high"]):
-        misses.append(f"a 5 uA common-mode step overshoots by {overshoot * 100:.3g}%, over "
-                      f"{LIMITS['overshoot_high'] * 100:g}%")
-    if under(overshoot, LIMITS["overshoot_low"]):
-        misses.append(f"a 5 uA common-mode step overshoots by {overshoot * 100:.3g}%, under "
-                      f"{LIMITS['overshoot_low'] * 100:g}%")
+    step = figures["cm_step"]
+    if over(step["undershoot"], LIMITS["cm_undershoot"]):
+        misses.append(f"a 5 uA common-mode step undershoots by {step['undershoot'] * 100:.3g}% of its peak, over "
+                      f"{LIMITS['cm_undershoot'] * 100:g}%")
+    if over(step["left"], LIMITS["cm_left"]):
+        misses.append(f"a 5 uA common-mode step leaves {step['left'] * 100:.3g}% of its peak, over "
+                      f"{LIMITS['cm_left'] * 100:g}%")
+    if figures.get("cm_seeds_worst_mv") is not None and over(figures["cm_seeds_worst_mv"], LIMITS["cm_seeds_mv"]):
+        misses.append(f"the output common mode lies {figures['cm_seeds_worst_mv']:.4g} mV from VCM at mean +- 3 "
+                      f"sigma, over {LIMITS['cm_seeds_mv']:g} mV")
+    if figures.get("quad_sigma_share") is not None and over(figures["quad_sigma_share"], LIMITS["quad_sigma_share"]):
+        misses.append(f"the quad current's sigma is {figures['quad_sigma_share'] * 100:.3g}% of its mean, over "
+                      f"{LIMITS['quad_sigma_share'] * 100:g}%")
     if over(figures["dac_area_um2"], LIMITS["dac_area_um2"]):
         misses.append(f"DAC device area {figures['dac_area_um2']:.4g} um2 is over {LIMITS['dac_area_um2']:g} um2")
     if over(figures["dac_g_o_share"], LIMITS["dac_g_o_share"]):
@@ -684,7 +710,7 @@ def worst(figures_by_corner: dict[str, dict], key, lowest: bool = True) -> tuple
 
 # Starting point of the loop: the options that the last converged run ended with, so a run that changes nothing
 # confirms them in one pass
-START = {"fine_ratio": 1 / 14, "coarse_current": 1.559e-6, "switch_pw": 13.5, "cint_side": 2.79,
+START = {"fine_ratio": 1 / 14, "coarse_current": 1.687e-6, "switch_pw": 13.5, "cint_side": 2.5,
          "tail_fingers": 61, "bleed_slave_scale": 1.024, "fast_sink_ratio": 2.639}
 
 
@@ -711,8 +737,8 @@ def size(workers: int, folder: Path = BUILD, seeds: int = SEEDS, log=print) -> d
 
 
 def adjust(options: dict, figures: dict[str, dict], design: cell.Design) -> bool:
-    """Move the bleeds, C_int, the fast CMFB loop's gain, the switch and the coarse unit once toward their budgets;
-    False when nothing moved."""
+    """Move the bleeds, C_int, the switch and the coarse unit once toward their budgets; False when nothing
+    moved."""
     changed = False
 
     # Tail and bleeds: hit I_T at tt, and a bleed that leaves the quad current with the fast CMFB loop's sinks at
@@ -740,17 +766,6 @@ def adjust(options: dict, figures: dict[str, dict], design: cell.Design) -> bool
         if abs(side - options["cint_side"]) >= 0.05:
             options["cint_side"] = side
             changed = True
-
-    # CMFB: move the fast loop's gain until a common-mode step overshoots by 15 to 30% at every corner, and
-    # keep the highest under 30% where both can't hold
-    _, highest = worst(figures, lambda f: f["cm_step"]["overshoot"], lowest=False)
-    _, lowest = worst(figures, lambda f: f["cm_step"]["overshoot"])
-    if highest > LIMITS["overshoot_high"]:
-        options["fast_sink_ratio"] = round(options["fast_sink_ratio"] * 0.94, 3)
-        changed = True
-    elif lowest < LIMITS["overshoot_low"] and highest < LIMITS["overshoot_high"] - 0.05:
-        options["fast_sink_ratio"] = round(options["fast_sink_ratio"] * 1.05, 3)
-        changed = True
 
     # Reset switch: widen until the residue is under its budget with room
     corner, residue = worst(figures, "residue_mv", lowest=False)
@@ -784,7 +799,13 @@ def table_rows(figures: dict, design: cell.Design, choice: pulse.PulseChoice) ->
         ("quad current at RF CM -50 / +50 mV", "{:.1f} / {:.1f} uA".format(*f["quad_side_rf_cm_ua"])),
     ]
     if f.get("quad_side_seeds_ua"):
-        rows.append(("quad current over seeds, mean / sigma", "{:.1f} / {:.2f} uA".format(*f["quad_side_seeds_ua"])))
+        rows.append(("quad current of one side over seeds, mean / sigma",
+                     "{:.1f} / {:.2f} uA".format(*f["quad_side_seeds_ua"])))
+        rows.append(("quad current, mean of both sides over seeds, mean / sigma",
+                     "{:.1f} / {:.2f} uA ({:.1f}%)".format(*f["quad_seeds_ua"], f["quad_sigma_share"] * 100)))
+        rows.append(("output common mode less VCM over seeds, mean / sigma",
+                     "{:+.1f} / {:.2f} mV (worst of mean +- 3 sigma {:.1f} mV)".format(
+                         *f["cm_seeds_mv"], f["cm_seeds_worst_mv"])))
     rows += [
         ("tail node", f"{f['tail_v']:.3f} V"),
         ("quad source node", f"{f['quad_source_v']:.3f} V"),
@@ -812,8 +833,7 @@ def table_rows(figures: dict, design: cell.Design, choice: pulse.PulseChoice) ->
         ("DAC share of g_o / of C_eff", f"{f['dac_g_o_share'] * 100:.1f}% / {f['dac_c_eff_share'] * 100:.2f}% "
                                         f"(budgets {LIMITS['dac_g_o_share'] * 100:g}% / "
                                         f"{LIMITS['dac_c_eff_share'] * 100:g}%)"),
-        ("K, pulse transient / DC transfers", f"{f['k_transient_ma_v2']:.2f} / {f['k_pulse_ma_v2']:.2f} mA/V2 "
-                                              f"(outputs held at {f['pulse_hold_v']:.3f} V)"),
+        ("K, pulse transient / DC transfers", f"{f['k_transient_ma_v2']:.2f} / {f['k_pulse_ma_v2']:.2f} mA/V2"),
         ("K, DC of the cell / DC transfers / tables", f"{f['k_dc_ma_v2']:.2f} / {f['k_small_ma_v2']:.2f} / "
                                                        f"{f['k_tables_ma_v2']:.2f} mA/V2"),
         ("V_ideal", f"{f['v_ideal_mv']:.1f} mV"),
@@ -842,7 +862,8 @@ def table_rows(figures: dict, design: cell.Design, choice: pulse.PulseChoice) ->
         ]
     rows += [
         ("noise of one window", f"{f['noise_mv']:.2f} mV rms"),
-        ("CMFB, 5 uA step: shift, overshoot", f"{f['cm_step']['shift_mv']:.1f} mV, {f['cm_step']['overshoot']:.2f}"),
+        ("CMFB, 5 uA step: peak, undershoot, left", f"{f['cm_step']['peak_mv']:.1f} mV, "
+                                                    f"{f['cm_step']['undershoot']:.2f}, {f['cm_step']['left']:.3f}"),
         ("supply", f"{f['supply_ma']:.3f} mA (" + ", ".join(
             f"{name} {value:.0f} uA" for name, value in f["supply_parts_ua"].items()) + ")"),
     ]
@@ -865,12 +886,12 @@ def print_corner(figures: dict, design: cell.Design, choice: pulse.PulseChoice, 
 
 
 def print_cm_step(figures_by_corner: dict[str, dict], out=sys.stdout) -> None:
-    """The common-mode step's waveform at the corner where it overshoots most."""
-    corner, overshoot = worst(figures_by_corner, lambda f: f["cm_step"]["overshoot"], lowest=False)
+    """The common-mode step's waveform at the corner where it undershoots most."""
+    corner, undershoot = worst(figures_by_corner, lambda f: f["cm_step"]["undershoot"], lowest=False)
     step = figures_by_corner[corner]["cm_step"]
-    print(f"\n## common-mode step at {corner}, the corner of the largest overshoot ({overshoot:.2f})\n", file=out)
-    print(f"A {step['step_ua']:g} uA step into each output at 3 ns, RST asserted; the shift is "
-          f"{step['shift_mv']:.1f} mV.\n", file=out)
+    print(f"\n## common-mode step at {corner}, the corner of the largest undershoot ({undershoot:.2f})\n", file=out)
+    print(f"A {step['step_ua']:g} uA step into each output at 3 ns, RST asserted; the peak is "
+          f"{step['peak_mv']:.1f} mV.\n", file=out)
     print("| time (ns) | common mode above its start (mV) |", file=out)
     print("| --- | --- |", file=out)
     for time, value in step["samples_ns_mv"]:

@@ -199,37 +199,66 @@ def test_code_step_agrees_with_transient(design, point, tmp_path):
     assert abs(deviation(-formula, simulated)) > CODE_STEP_TOLERANCE
 
 
-# Common-mode step against a DC point
+# Common-mode step
 
-STEP_TOLERANCE = 0.05
+FAST_TOLERANCE = 0.15
 
 
-def test_cm_step_shift_agrees_with_a_dc_current(design, point, tmp_path):
-    print("5 uA common-mode step at tt")
+def hold_g(design, deck, voltage):
+    """A deck whose subcircuit holds G at a fixed voltage, so that only the fast loop answers."""
+    return deck.replace(".ends correlator", f"VGHOLD G 0 {voltage:.6g}\n.ends correlator", 1)
+
+
+def test_cm_step_of_the_fast_loop_against_its_gm(design, point, tmp_path):
+    """With G held, the step's 10 uA settles where the sinks draw it back: 2 ratio gm of one sensing device, for
+    the two pairs' sensed halves summed and mirrored into both sinks."""
+    sink_ratio = next(d.w for d in cell.devices(design) if d.name == "MNSA") / design.fast_sink_w
+    gm = point["devices"]["MFS1"]["gm"]
+    hand = 2 * 5e-6 / (2 * sink_ratio * gm) * 1e3
+    deck = hold_g(design, cellsim.cm_step_deck(design, "tt"), point["nodes"]["G"])
+    values = cellsim.run(deck, tmp_path / "held", "step with G held")
+    shift = (cellsim.need(values, "final", "held") - cellsim.need(values, "start", "held")) * 1e3
+    print(f"fast loop alone: shift {shift:.2f} mV, hand {hand:.2f} mV ({deviation(hand, shift):+.1%}); "
+          f"half the sinks {deviation(2 * hand, shift):+.1%}, one pair {deviation(hand / 2, shift):+.1%}")
+    assert abs(deviation(hand, shift)) < FAST_TOLERANCE
+    assert abs(deviation(2 * hand, shift)) > FAST_TOLERANCE
+    assert abs(deviation(hand / 2, shift)) > FAST_TOLERANCE
+
+
+def test_cm_step_returns_to_the_dc_point_of_the_step(design, point, tmp_path):
+    """The slow loop's DC gain takes the common mode back: the step ends where a DC point with the same currents
+    lies, within a tenth of the step's peak."""
     step = cellsim.cm_step(design, "tt", tmp_path / "step")
-    print(f"  shift {step['shift_mv']:.2f} mV, overshoot {step['overshoot']:.3f}")
-
-    print("the same 5 uA into each output as a DC current")
+    print(f"5 uA common-mode step at tt: peak {step['peak_mv']:.2f} mV, undershoot {step['undershoot']:.3f}, "
+          f"left {step['left']:.4f} of the peak")
     deck = cellsim.op_deck(design, "tt").replace(".control\n", "ISTEPP 0 OUTP 5e-06\nISTEPN 0 OUTN 5e-06\n"
                                                                  ".control\n", 1)
     values = cellsim.run(deck, tmp_path / "dc", "DC common-mode step")
     before = (point["nodes"]["OUTP"] + point["nodes"]["OUTN"]) / 2
     after = (cellsim.need(values, "v(outp)", "DC step") + cellsim.need(values, "v(outn)", "DC step")) / 2
     shift = (after - before) * 1e3
-    print(f"  DC shift {shift:.2f} mV against the step's {step['shift_mv']:.2f} mV "
-          f"({deviation(step['shift_mv'], shift):+.1%}); twice {deviation(2 * step['shift_mv'], shift):+.1%}")
-    assert abs(deviation(step["shift_mv"], shift)) < STEP_TOLERANCE
-    assert abs(deviation(2 * step["shift_mv"], shift)) > STEP_TOLERANCE
-    assert step["samples_ns_mv"][-1][1] == pytest.approx(step["shift_mv"], rel=0.02)
+    left = step["samples_ns_mv"][-1][1]
+    print(f"  DC shift {shift:.3f} mV against the step's {left:.3f} mV at {step['samples_ns_mv'][-1][0]:g} ns")
+    assert step["peak_mv"] > 5.0
+    assert abs(shift) < 0.1 * step["peak_mv"]
+    assert abs(left - shift) < 0.1 * step["peak_mv"]
+    assert step["left"] < 0.1
 
 
 # Pulse transient
 
-def test_pulse_deck_refuses_a_hold_outside_the_supply(design):
-    for hold in (0.0, cellsim.VDD, -0.1):
-        print(f"holding the outputs at {hold} V")
-        with pytest.raises(CellError):
-            cellsim.pulse_deck(design, "tt", hold, 0.1, 0.5e-9, 3.75e-9, 6.25e-9)
+def test_joined_outputs_read_twice_the_source_current(design, tmp_path):
+    """The held difference I(OUTP) - I(OUTN) moves by twice a current driven from OUTN round to OUTP."""
+    differences = {}
+    for current in (0.0, 1e-6):
+        deck = cellsim.op_deck(design, "tt", reset=False, held=True)
+        deck = deck.replace(".control\n", f"IEXTRA OUTN OUTP {current:g}\n.control\n", 1)
+        values = cellsim.run(deck, tmp_path / f"extra{current:g}", "held difference")
+        held = cellsim.need(values, "i(vhold)", "held difference")
+        differences[current] = 2 * held
+    moved = differences[1e-6] - differences[0.0]
+    print(f"1 uA from OUTN to OUTP moved the held difference by {moved * 1e6:+.4f} uA")
+    assert moved == pytest.approx(2e-6, rel=0.01)
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
@@ -245,7 +274,7 @@ def test_pulse_current_with_damaged_output_fails(design, monkeypatch, tmp_path, 
         if damage != "missing" or name == "pulse_plus.txt":
             (tmp_path / name).write_text(rows + "\n")
     with pytest.raises(CellError):
-        cellsim.pulse_current(design, "tt", tmp_path, 1.2, 0.1, 0.5e-9, 3.75e-9, 6.25e-9)
+        cellsim.pulse_current(design, "tt", tmp_path, 0.1, 0.5e-9, 3.75e-9, 6.25e-9)
 
 
 def test_small_pulse_gain_agrees_with_the_cells_dc_gain(design, point, tmp_path):
@@ -253,15 +282,14 @@ def test_small_pulse_gain_agrees_with_the_cells_dc_gain(design, point, tmp_path)
     cell's own DC K, under it by the cell's bandwidth."""
     choice = pulse.choose_tau_m()
     amplitude = pulse.amplitude_for_pp(0.010)
-    hold = (point["nodes"]["OUTP"] + point["nodes"]["OUTN"]) / 2
-    print(f"10 mV p-p pulses at tt with the outputs held at {hold:.3f} V")
-    run = cellsim.pulse_current(design, "tt", tmp_path / "pulse", hold, amplitude, choice.tau_m, sizing.CENTRE,
+    print("10 mV p-p pulses at tt with the outputs joined")
+    run = cellsim.pulse_current(design, "tt", tmp_path / "pulse", amplitude, choice.tau_m, sizing.CENTRE,
                                 sizing.WINDOW_END)
     charge = np.trapezoid(np.array(run["current"]), np.array(run["t"]))
     transient = charge / pulse.correlation_integral(0.010, choice.tau_m)
 
     print("DC K of the cell from four operating points at +-5 mV")
-    dc = cellsim.dc_gain(design, "tt", tmp_path / "dc", hold)
+    dc = cellsim.dc_gain(design, "tt", tmp_path / "dc")
     ratios = {"as run": transient / dc, "twice": 2 * transient / dc, "negated": -transient / dc}
     print(f"  K transient {transient * 1e3:.2f} mA/V2, DC {dc * 1e3:.2f} mA/V2, ratios "
           + ", ".join(f"{name} {value:.3f}" for name, value in ratios.items()))
@@ -270,11 +298,11 @@ def test_small_pulse_gain_agrees_with_the_cells_dc_gain(design, point, tmp_path)
     assert not 0.7 < ratios["negated"] < 1.05
 
 
-def test_dc_gain_deck_refuses_a_large_step_or_a_hold_outside_the_supply(design):
-    for hold, step in ((1.2, 0.1), (1.2, 0.0), (0.0, 0.005), (cellsim.VDD, 0.005)):
-        print(f"DC gain held at {hold} V with a {step} V step")
+def test_dc_gain_deck_refuses_a_large_step(design):
+    for step in (0.1, 0.0, -0.005):
+        print(f"DC gain with a {step} V step")
         with pytest.raises(CellError):
-            cellsim.dc_gain_deck(design, "tt", hold, step)
+            cellsim.dc_gain_deck(design, "tt", step)
 
 
 # Clear of the outputs
@@ -318,11 +346,11 @@ def test_clear_time_constant_with_a_damaged_run_fails(damage):
         cellsim.clear_time_constant(result)
 
 
-def test_clear_deck_refuses_a_start_outside_the_supply(design):
-    with pytest.raises(CellError):
-        cellsim.clear_deck(design, "tt", 1.0, 2e-9)
-    with pytest.raises(CellError):
-        cellsim.clear_deck(design, "tt", 0.0, 2e-9)
+def test_clear_deck_refuses_a_start_or_g_outside_the_supply(design):
+    for start, g in ((1.0, 0.6), (0.0, 0.6), (0.02, 0.0), (0.02, cellsim.VDD)):
+        print(f"clear from {start} V with G at {g} V")
+        with pytest.raises(CellError):
+            cellsim.clear_deck(design, "tt", start, 2e-9, g)
 
 
 def test_clear_of_the_cell_decays_with_r_on_c_eff(design, tmp_path):

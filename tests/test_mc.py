@@ -68,12 +68,12 @@ def test_signoff_bounds_need_both_rows(tmp_path):
         mc.signoff_bounds(tmp_path / "none.csv")
 
 
-def write_signoff_run(folder, values):
+def write_signoff_run(folder, values, corner="tt"):
     """Sample runs and signoff's values of the row, agreeing with each other."""
-    write_runs(folder / "lo_only", values)
+    write_runs(folder / "lo_only", values, corner)
     figures = mc.statistics(np.array(values, dtype=float))
     low, high = figures["mean"] - figures["three_sigma"], figures["mean"] + figures["three_sigma"]
-    where = f'"tt, 3sigma of {len(values)} samples"'
+    where = f'"{corner}, 3sigma of {len(values)} samples"'
     (folder / "values.csv").write_text(f"row,where,value,unit,netlist\nlo_only_3sigma,{where},{low},mV,schematic\n"
                                        f"lo_only_3sigma,{where},{high},mV,schematic\n")
 
@@ -95,5 +95,14 @@ def test_command_fails_on_a_missing_sample(tmp_path, capsys):
     write_signoff_run(tmp_path, [1.0, 2.0, 3.0])
     (tmp_path / "lo_only" / "tt_sample_3" / "run.log").unlink()
     (tmp_path / "lo_only" / "tt_sample_3").rmdir()
+    assert mc.main(["--no-run", "--samples", "3", "--runs", str(tmp_path)]) == 1
+    assert "FAIL mc" in capsys.readouterr().out
+
+
+def test_command_reads_the_corner_it_is_given(tmp_path, capsys):
+    print("reading a signoff run at ff_hot, with and without --corner ff_hot")
+    write_signoff_run(tmp_path, [1.0, 2.0, 3.0], corner="ff_hot")
+    assert mc.main(["--no-run", "--samples", "3", "--runs", str(tmp_path), "--corner", "ff_hot"]) == 0
+    assert "3 samples at ff_hot" in capsys.readouterr().out
     assert mc.main(["--no-run", "--samples", "3", "--runs", str(tmp_path)]) == 1
     assert "FAIL mc" in capsys.readouterr().out

@@ -38,12 +38,14 @@ BUDGETS = [
     ("DAC device area", "dac_area_um2", 300.1, 300.0),
     ("of g_o", "dac_g_o_share", 0.1001, 0.1),
     ("of C_eff", "dac_c_eff_share", 0.0301, 0.03),
-    ("overshoots by 30.1%, over 30%", ("cm_step", "overshoot"), 0.301, 0.30),
-    ("overshoots by 14.9%, under 15%", ("cm_step", "overshoot"), 0.149, 0.15),
+    ("undershoots by 30.1% of its peak, over 30%", ("cm_step", "undershoot"), 0.301, 0.30),
+    ("leaves 10.1% of its peak, over 10%", ("cm_step", "left"), 0.101, 0.10),
+    ("lies 30.01 mV from VCM", "cm_seeds_worst_mv", 30.01, 30.0),
+    ("sigma is 5.01% of its mean", "quad_sigma_share", 0.0501, 0.05),
 ]
 BUDGET_IDS = ["peak", "tau_o", "headroom", "headroom_rf_low", "headroom_rf_high", "bias", "dac_range",
-              "code_step", "residue", "supply", "dac_area", "dac_g_o", "dac_c_eff", "overshoot_high",
-              "overshoot_low"]
+              "code_step", "residue", "supply", "dac_area", "dac_g_o", "dac_c_eff", "cm_undershoot", "cm_left",
+              "cm_seeds", "quad_sigma"]
 
 
 def deviation(hand, simulated):
@@ -74,8 +76,8 @@ def with_figure(figures, key, value):
 def limit_of(key, limit):
     name = key[0] if isinstance(key, tuple) else key
     if name == "cm_step":
-        return "overshoot_high" if limit >= 0.3 else "overshoot_low"
-    return "headroom_mv" if name == "headroom_rf_cm_mv" else name
+        return f"cm_{key[1]}"
+    return {"headroom_rf_cm_mv": "headroom_mv", "cm_seeds_worst_mv": "cm_seeds_mv"}.get(name, name)
 
 
 def test_every_limit_has_a_case():
@@ -136,6 +138,23 @@ def test_figure_that_is_nan_does_not_close(key):
         return
     print(f"{key} NaN: {misses}")
     assert len(misses) == 1
+
+
+# Spread over seeds
+
+@pytest.mark.parametrize("values, mean", [([0.01, 0.02, 0.03], 0.02), ([-0.01, -0.02, -0.03], -0.02)])
+def test_spread_takes_the_side_away_from_zero(values, mean):
+    got = sizing.spread(values)
+    print(f"{values}: mean, sigma, worst {got}")
+    assert got[0] == pytest.approx(mean)
+    assert got[1] == pytest.approx(0.01)
+    assert got[2] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("values", [[0.01], [0.01, math.nan, 0.02], []])
+def test_spread_of_too_few_or_unreadable_values_fails(values):
+    with pytest.raises(SizingError):
+        sizing.spread(values)
 
 
 # Worst corner

@@ -95,7 +95,7 @@ With `ring=False` a pair, quad or mirror has no body tap and no body label. Such
 
 ## Sizing
 
-The correlator is sized by code. `make sizing` runs `python -m nepcorr.sizing`, which picks every device size from the gm/ID tables at tt, simulates the cell in ngspice at the five corners of the specification, moves C_int, the reset switch, the trim DAC's unit current, the gain of the CMFB's fast loop and the tail and bleed ratios toward their budgets, and repeats for up to seven passes. A final pass adds 30 mismatch seeds at each corner. It prints the devices and one table for each corner, says on its own line every budget that does not close, and writes `build/sizing.json`, from which the schematic takes its sizes. It took 56 s on eight cores for the run that `doc/sizing.rst` quotes, which closed every budget in its first pass. `doc/sizing.rst` explains each choice and holds the tables of a named run.
+The correlator is sized by code. `make sizing` runs `python -m nepcorr.sizing`, which picks every device size from the gm/ID tables at tt, simulates the cell in ngspice at the five corners of the specification, moves C_int, the reset switch, the trim DAC's unit current and the tail and bleed ratios toward their budgets, and repeats for up to seven passes. A final pass adds 30 mismatch seeds at each corner. It prints the devices and one table for each corner, says on its own line every budget that does not close, and writes `build/sizing.json`, from which the schematic takes its sizes. It took 56 s on eight cores for the run that `doc/sizing.rst` quotes, which closed every budget in its first pass. `doc/sizing.rst` explains each choice and holds the tables of a named run.
 
 | module | contents |
 | --- | --- |
@@ -128,8 +128,8 @@ The benches are ngspice decks in `benches/`, which sign-off runs on the netlist 
 | bench | what it does | figures |
 | --- | --- | --- |
 | `op` | DC point with RST asserted at code 512, then RST released and a differential kick of about 20 mV on the outputs at codes 0, 512 and 1023, with an inductor carrying the DC difference current so the outputs stay balanced | `tail_v`, `quad_source_v`, `headroom_mv` (least VDS - VDSAT of the saturated devices), `bias_margin_mv`, `tau_o_ns` (least of the three codes, from the decay at 10, 50 and 90 ns) |
-| `lo_only` | one 6.5 ns period from a DC point with RST asserted, LO pulse of 144 mV p-p centred at 3.75 ns, RF at its common mode, 10 fF on each output; the trim search in one ngspice run | `end_mv`, `trim_code`, `trim_ua`, `untrimmed_mv`, `lo_part_mv`, `windows` |
-| `pulse` | the `lo_only` trim search, then at the code found four runs from a DC point with RST asserted to 7.70 ns with synchronized 144 mV p-p pulses (centred at 3.75 ns, centred with RF inverted, early at 1.875 ns, late at 5.625 ns), two runs of the integral check's pulses, and four runs with DC inputs for the gain; 10 fF on each output | `peak_mv`, `inverted_peak_mv` (signed), `peak_early_mv`, `peak_late_mv`, `held_fraction` (value at 6.25 ns over the peak, centred), `residue_mv` (largest magnitude at 7.50 ns of the four pulse runs), `supply_ma` (mean VDD current from 0 to 6.5 ns, centred, which holds IBIAS because its source hangs from VDD), `gain` (V/s for each V² of input product), `trim_code`; from the `post` script `integral_out_mv`, `integral_expected_mv` and `integral_error_pct` |
+| `lo_only` | one 6.5 ns period from a DC point with RST asserted, LO pulse of 144 mV p-p centred at 3.75 ns, RF at its common mode, 10 fF on each output; the trim search in one ngspice run | `end_mv`, `trim_code`, `trim_ua`, `untrimmed_mv`, `lo_part_mv`, `windows`, `end_cm_v` (output common mode at 6.25 ns of the search's last window) |
+| `pulse` | the `lo_only` trim search, then at the code found four runs from a DC point with RST asserted to 7.70 ns with synchronized 144 mV p-p pulses (centred at 3.75 ns, centred with RF inverted, early at 1.875 ns, late at 5.625 ns), two runs of the integral check's pulses, and four runs with DC inputs for the gain; 10 fF on each output | `peak_mv`, `inverted_peak_mv` (signed), `peak_early_mv`, `peak_late_mv`, `held_fraction` (value at 6.25 ns over the peak, centred), `residue_mv` (largest magnitude at 7.50 ns of the four pulse runs), `supply_ma` (mean VDD current from 0 to 6.5 ns, centred, which holds IBIAS because its source hangs from VDD), `gain` (V/s for each V² of input product), `trim_code`, `end_cm_v` (output common mode at 6.25 ns, centred); from the `post` script `integral_out_mv`, `integral_expected_mv` and `integral_error_pct` |
 
 The trim search runs in the `lo_only` deck's control block, in the way a receiver would run it with the RF muted. The first window is at code 512. Each next code is the present one less the end value over the sized code step, rounded, and clipped to 0 to 1023. Where the last two codes are at least 20 apart and their secant lies within 0.7 to 2 times the sized step, the secant is used instead. The search stops when the end value is within 0.6 of a code step, or when two windows read past that band with the same sign at the same end of the range, and it runs at most four windows. `doc/trim.rst` tells how the receiver runs the trim on silicon.
 
@@ -139,7 +139,7 @@ The multiplier gain comes from four runs with 10 mV DC inputs on RF and LO in al
 
 | target | what it runs |
 | --- | --- |
-| `make mc` | the LO-only row with 300 mismatch samples at tt through `signoff sim`, printing mean, 3 sigma and the worse of mean - 3 sigma and mean + 3 sigma |
+| `make mc` | the LO-only row with 300 mismatch samples through `signoff sim` at each corner of `MC_CORNERS` (tt and ff_hot), printing mean, 3 sigma and the worse of mean - 3 sigma and mean + 3 sigma, and failing where that is over 10 mV |
 | `make dac-sweep` | the DAC alone at DC with 30 seeds at tt and ss_cold, every code within 300 of the middle |
 | `make trim-checks` | the two hand comparisons of the trim at tt, and the `op` bench against the sizing |
 | `make trim-drift` | 30 seeds trimmed at the corner's temperature, then run 5 C below and above with the same codes |
