@@ -496,7 +496,10 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     figures["tau_o_codes_ns"] = {code: raw[f"ac_{code}"]["tau_o"] * 1e9 for code in (0, 512, 1023)}
     figures["dac_g_yp_us"] = dac_g * 1e6
     figures["dac_c_yp_ff"] = raw["dac"]["c_yp"] * 1e15
-    figures["dac_g_o_share"] = 1 - nodac["g_o"] / g_o
+    # Take the DAC's share of g_o from the parts, because without the DAC's current the CMFB moves the loads'
+    # operating point, and the AC run without the DAC then differs by more than the DAC's own conductance
+    parts = figures["g_o_parts_us"]
+    figures["dac_g_o_share"] = parts["trim DAC through the PMOS cascode"] / parts["sum"]
     figures["dac_c_eff_share"] = 1 - nodac["c_eff"] / c_eff
     figures["dac_area_um2"] = cell.gate_area(design, "trim DAC")
 
@@ -827,7 +830,7 @@ def table_rows(figures: dict, design: cell.Design, choice: pulse.PulseChoice) ->
     for name, value in f["g_o_parts_us"].items():
         rows.append((f"g_o, {name}", f"{value:.2f} uS"))
     rows += [
-        ("g_o, each output (AC)", f"{f['g_o_us']:.2f} uS ({f['g_o_without_dac_us']:.2f} uS without the DAC)"),
+        ("g_o, each output (AC)", f"{f['g_o_us']:.2f} uS"),
         ("tau_o at codes 0 / 512 / 1023", " / ".join(f"{v:.1f}" for v in f["tau_o_codes_ns"].values()) + " ns"),
         ("DAC at a load drain", f"{f['dac_g_yp_us']:.3f} uS, {f['dac_c_yp_ff']:.2f} fF"),
         ("DAC share of g_o / of C_eff", f"{f['dac_g_o_share'] * 100:.1f}% / {f['dac_c_eff_share'] * 100:.2f}% "
