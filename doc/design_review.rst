@@ -356,6 +356,11 @@ Review of the pulse bench
      - serious
      - Both capacitors are gone, and the common-mode loop has two paths that touch the outputs only through small gates. A fast pair against VCM (MFS1, MFS2, MFR1, MFR2) drives two mirrors at L = 0.15 um whose slaves sink from the quad sources XA and XB. With the LO at rest a quad pair splits its source current evenly between the outputs, so the sinks move the common mode only, and their noise and mismatch reach the outputs as common mode. During the LO pulse they are steered as the RF pair's current is. The slow triode loop into G stays for the DC point, with one small triode finger in each sensed device and a 4 to 1 mirror into G. The sizing moves the fast loop's sink ratio until a 5 uA common-mode step overshoots by 15 to 30% at every corner.
      - Covered. ``make sizing`` at commit 9b8a02b: C_eff is 60.3 fF (ff_cold) to 75.8 fF (ss_hot), the 5 uA step overshoots by 0.16 (ff_cold) to 0.28 (ss_cold) and shifts the common mode by 16.0 to 19.1 mV, and the output common mode lies at 1.192 to 1.202 V. ``least VDS - VDSAT at RF CM -50 / +50 mV`` is least at ss_hot (62 mV in MTAIL, RF CM -50 mV), after the loads' VSD target went from 0.35 to 0.335 V. The step's waveform at ss_cold is in the sizing's report. ``tests/test_cellsim.py`` holds the step's shift within 5% of a DC operating point with the same 5 uA in each output. The peak at ss_hot is 151.8 mV on the schematic, a margin of 1.52 over the row for the layout's parasitics.
+   * - H1
+     - Over mismatch the output common mode spread 100 mV sigma, and the clear left 131 mV.
+     - serious
+     - G made high-gain, each output sensed by its own pair.
+     - ``signoff run`` at commit cd2c3ea: ``residue_mismatch`` 0.23 mV worst.
 
 Audit of the project's own checks
 ---------------------------------

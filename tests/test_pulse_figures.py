@@ -143,10 +143,15 @@ def test_residue_against_the_sizing(corner):
     ratio = residue / figures["residue_mv"]
     print(f"{corner}: residue {residue:.4f} mV on the schematic, sizing {figures['residue_mv']:.4f} mV "
           f"(clear run {figures['clear_left_mv']:.4f} mV), ratio {ratio:.2f}")
-    if not 0.5 < ratio < 2:
+    if ratio >= 2:
         pytest.xfail(f"listed miss: the bench's residue is {ratio:.3g} times the sizing's, because the sizing clears "
                      "a set voltage from rest and holds only the part of the clear that is odd in it, while the "
                      "bench clears after the pulse and adds a part that is even in the held value")
+    trim_part = figures["residue_mv"] - figures["clear_left_mv"]
+    if ratio <= 0.5 and trim_part > figures["clear_left_mv"]:
+        pytest.xfail(f"listed miss: the bench's residue is {ratio:.3g} times the sizing's, because the sizing adds "
+                     f"one fine step of trim current through R_on ({trim_part:.4f} mV) to its clear, a bound that "
+                     "the trimmed bench does not reach")
     assert 0.5 < ratio < 2
 
 

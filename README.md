@@ -95,7 +95,7 @@ With `ring=False` a pair, quad or mirror has no body tap and no body label. Such
 
 ## Sizing
 
-The correlator is sized by code. `make sizing` runs `python -m nepcorr.sizing`, which picks every device size from the gm/ID tables at tt, simulates the cell in ngspice at the five corners of the specification, moves C_int, the reset switch, the trim DAC's unit current and the tail and bleed ratios toward their budgets, and repeats for up to seven passes. A final pass adds 30 mismatch seeds at each corner. It prints the devices and one table for each corner, says on its own line every budget that does not close, and writes `build/sizing.json`, from which the schematic takes its sizes. It took 56 s on eight cores for the run that `doc/sizing.rst` quotes, which closed every budget in its first pass. `doc/sizing.rst` explains each choice and holds the tables of a named run.
+The correlator is sized by code. `make sizing` runs `python -m nepcorr.sizing`, which picks every device size from the gm/ID tables at tt, simulates the cell in ngspice at the five corners of the specification, moves C_int, the reset switch, the trim DAC's unit current and the tail and bleed ratios toward their budgets, and repeats for up to seven passes. A final pass adds 30 mismatch seeds at each corner. It prints the devices and one table for each corner, says on its own line every budget that does not close, and writes `build/sizing.json`, from which the schematic takes its sizes. It took 51 s on eight cores for the run that `doc/sizing.rst` quotes (`make sizing` at commit c6ab30b), which confirmed its options in one pass. Two budgets of the plan's CMFB do not close in that run, the output common mode over the seeds at ff_cold and ff_hot and the quad current's spread (Sizing of the correlator, section Open points). `doc/sizing.rst` explains each choice and holds the tables of a named run.
 
 | module | contents |
 | --- | --- |
@@ -133,7 +133,7 @@ The benches are ngspice decks in `benches/`, which sign-off runs on the netlist 
 
 The trim search runs in the `lo_only` deck's control block, in the way a receiver would run it with the RF muted. The first window is at code 512. Each next code is the present one less the end value over the sized code step, rounded, and clipped to 0 to 1023. Where the last two codes are at least 20 apart and their secant lies within 0.7 to 2 times the sized step, the secant is used instead. The search stops when the end value is within 0.6 of a code step, or when two windows read past that band with the same sign at the same end of the range, and it runs at most four windows. `doc/trim.rst` tells how the receiver runs the trim on silicon.
 
-The `pulse` deck holds a copy of the `lo_only` search, and `tests/test_pulse_bench.py` fails when the two differ. The residue is read at 7.50 ns, 1.00 ns after RST rises at the start of the next period, because the DC point has already cleared the outputs and a residue read in the first clear would pass with any switch. `make pulse`, which `make` runs, prints the bench's figures at tt on the schematic in about 7 s.
+The `pulse` deck holds a copy of the `lo_only` search, and `tests/test_pulse_bench.py` fails when the two differ. The residue is read at 7.50 ns, 1.00 ns after RST rises at the start of the next period, because the DC point has already cleared the outputs and a residue read in the first clear would pass with any switch. `make pulse`, which `make` runs, prints the bench's figures at tt on the schematic in about 7 s. The `residue_mismatch` row runs the `pulse` bench in 30 mismatch samples at every corner, and `lo_only_3sigma_wide` the LO-only row in 90 samples at ff_cold and ff_hot. In `signoff run` at commit cd2c3ea the residue was at most 0.23 mV in any sample, and the output common mode at the end of the window lay within 1.154 to 1.247 V in the `pulse` samples and 1.179 to 1.232 V in the `lo_only` samples, for VCM = 1.2 V.
 
 The multiplier gain comes from four runs with 10 mV DC inputs on RF and LO in all four sign combinations. The output slope from 2.25 to 4.25 ns gives (s₊₊ − s₊₋ − s₋₊ + s₋₋)/4, so the offset and each input's own feedthrough cancel. The integral check (`nepcorr/analysis/integral.py`, the bench's `post` script) reads the waveforms of two runs with pulses of 30 mV peak and τm = 1.4 ns centred at 3.75 ns, once with RF as it is and once inverted. It integrates the applied v_RF·v_LO with numpy from 1.25 to 6.0 ns, scales it by the printed gain, and compares it with half the difference of the two outputs' change over the same span, which cancels the offset and the LO's own feedthrough. The pulses are wider than the signal's, so the check judges the integration and not the cell's bandwidth, and small, so they compress the multiplier by under 10% while they give at least 20 mV at every corner (`tests/test_pulse_bench.py` holds both on the schematic). A missing, truncated or garbled waveform, or a missing or garbled gain, fails the check.
 
