@@ -152,7 +152,7 @@ The multiplier gain comes from four runs with 10 mV DC inputs on RF and LO in al
 | sign-off | `signoff run signoff/nepcorr.toml` | DRC in Magic's and KLayout's full rules, LVS, extraction, the specification rows and the planted faults |
 | guard rings | `make check-rings` | each cell holds exactly the tap rings that its primitive draws, every tap ring is a closed loop of tap with contacts up to met1, on VSS (p-tap) or VDD (n-tap), and every MOS diffusion sits inside a ring of its polarity |
 | deviceless LVS | `make check-empty-lvs` | each ring's extracted ports match its schematic, Magic traces its tap to the ring's supply port, and neither view holds a device, because `signoff`'s LVS refuses a schematic without devices |
-| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance, the MiM capacitance, the gm/ID tables, the pulse and the sizing code with its hand comparisons, the schematic and its netlist against the sizing, the benches' include, the `op` bench's decay fit, headroom and bias margin on plants and against the sizing at tt, the trim search on model plants, the trim studies' statistics, the integral check on synthetic waveforms with a rectangular product against its closed form, the pulse bench on a behavioural plant with cases just past each of its rows, the pulse bench's search against the `lo_only` one, and the integral check's pulses on the schematic at every corner |
+| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance, the MiM capacitance, the gm/ID tables, the pulse and the sizing code with its hand comparisons (among them the CMFB's fast loop against its gm with G held, the common-mode step against a DC point, and the joined outputs' difference current against a known current), the schematic and its netlist against the sizing, the benches' include, the `op` bench's decay fit, headroom and bias margin on plants and against the sizing at tt, the trim search on model plants, the trim studies' statistics, the integral check on synthetic waveforms with a rectangular product against its closed form, the pulse bench on a behavioural plant with cases just past each of its rows, the pulse bench's search against the `lo_only` one, and the integral check's pulses on the schematic at every corner |
 | figures | `.venv/bin/python -m pytest -m after_signoff` | each footprint against sign-off's `area_um2`, and the pulse bench's peak (tt, ss_hot), residue (ss_cold), supply and gain (tt) against the sizing |
 
 The guard-ring check is `nepcorr/checks/rings.py`, in KLayout Python. It runs under `$PYTHON_EXE`, so set that to a Python with the `klayout` module. Each argument names a GDS and the rings that it must hold, as `python -m nepcorr list --rings --gds build/gds` prints them (for example `build/gds/reset_switch.gds=p,n` or `build/gds/mim_array.gds=none`). It prints one line for each ring and each MOS diffusion that it found and one for the count of rings, and fails on a missing or unreadable GDS, an argument without its rings, and a cell that holds more or fewer rings of either polarity than its primitive draws.
