@@ -115,6 +115,9 @@ def run(deck: str, folder: Path, what: str) -> dict[str, float]:
 
 HOLD = "VHOLD OUTP OUTN 0\n"
 
+# The difference current I(OUTP) - I(OUTN) that the cell drives into the joined outputs
+HELD_DIFFERENCE = "2*i(VHOLD)"
+
 
 def op_deck(design: cell.Design, corner: str, code: int = 512, reset: bool = True, rf_cm: float = RF_CM,
             seed: int | None = None, held: bool = False) -> str:
@@ -133,7 +136,7 @@ def op_deck(design: cell.Design, corner: str, code: int = 512, reset: bool = Tru
         text += f"print v({node})\n"
     text += "print i(VDD)\n"
     if held:
-        text += "print i(VHOLD)\n"
+        text += f"let held_difference = {HELD_DIFFERENCE}\nprint held_difference\n"
     for device in cell.devices(design):
         text += "print " + " ".join(probe(device, quantity) for quantity in QUANTITIES) + "\n"
     return text + ".endc\n.end\n"
@@ -153,9 +156,7 @@ def operating_point(design: cell.Design, corner: str, folder: Path, **options) -
             raise CellError(f"{where}: ngspice printed no v({name})")
     point["supply"] = -need(values, "i(vdd)", where)
     if options.get("held"):
-        # The source carries what the cell drives into OUTP and draws from OUTN
-        held = need(values, "i(vhold)", where)
-        point["held_currents"] = (held, -held)
+        point["held_difference"] = need(values, "held_difference", where)
     for device in cell.devices(design):
         point["devices"][device.name] = {quantity: need(values, probe(device, quantity), where)
                                          for quantity in QUANTITIES}
@@ -321,10 +322,9 @@ def clear_deck(design: cell.Design, corner: str, start: float, end: float, g: fl
     return text + ".endc\n.end\n"
 
 
-def clear(design: cell.Design, corner: str, folder: Path, start: float, end: float = 2e-9) -> dict:
-    """The clear from +start and from -start; its odd part is the decay of the set difference, and its even part
-    the cell's own difference at rest, which the trim moves."""
-    g = operating_point(design, corner, folder / "op")["nodes"]["G"]
+def clear(design: cell.Design, corner: str, folder: Path, start: float, g: float, end: float = 2e-9) -> dict:
+    """The clear from +start and from -start, with G starting at `g`; its odd part is the decay of the set
+    difference, and its even part the cell's own difference at rest, which the trim moves."""
     runs = {}
     for sign, name in ((1, "plus"), (-1, "minus")):
         where = folder / name
@@ -454,10 +454,6 @@ def held_deck(design: cell.Design, corner: str, title: str, inputs: str) -> str:
              if not line.startswith(("VRFP", "VRFN", "VLOP", "VLON"))]
     text += "\n".join(lines) + "\n"
     return text + HOLD + cell.instance() + "\n.control\n"
-
-
-# The difference current I(OUTP) - I(OUTN) that the cell drives into the joined outputs
-HELD_DIFFERENCE = "2*i(VHOLD)"
 
 
 # Pulse transient

@@ -401,7 +401,6 @@ def simulate(design: cell.Design, folder: Path, workers: int, choice: pulse.Puls
         jobs.append(Job("ac", corner, str(base / "ac_nocint"), {"cint": False}))
         jobs.append(Job("switch", corner, str(base / "switch"), {}))
         jobs.append(Job("cm", corner, str(base / "cm"), {}))
-        jobs.append(Job("clear", corner, str(base / "clear_small"), {"start": CLEAR_SMALL}))
         for seed in range(1, seeds + 1):
             jobs.append(Job("op", corner, str(base / f"seed{seed}"), {"seed": seed, "held": True, "reset": False}))
     results = run_all(design, jobs, workers)
@@ -429,11 +428,15 @@ def simulate(design: cell.Design, folder: Path, workers: int, choice: pulse.Puls
     for job, result in zip(jobs, run_all(design, jobs, workers)):
         raw[job.corner][job.kind] = result
 
-    # Clear of each corner's own held value
-    jobs = [Job("clear", corner, str(folder / corner / "clear_held"),
-                {"start": abs(held_at_clear(raw[corner])), "end": CLEAR_HELD_END}) for corner in CORNERS]
+    # Clears from a small difference and from each corner's own held value, with G from the corner's DC point
+    jobs = []
+    for corner in CORNERS:
+        g = raw[corner]["op"]["nodes"]["G"]
+        jobs.append(Job("clear", corner, str(folder / corner / "clear_small"), {"start": CLEAR_SMALL, "g": g}))
+        jobs.append(Job("clear", corner, str(folder / corner / "clear_held"),
+                        {"start": abs(held_at_clear(raw[corner])), "g": g, "end": CLEAR_HELD_END}))
     for job, result in zip(jobs, run_all(design, jobs, workers)):
-        raw[job.corner]["clear_held"] = result
+        raw[job.corner][Path(job.folder).name] = result
     return raw
 
 
@@ -571,7 +574,7 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
     figures["sigma_pelgrom_ua"] = {name: value * 1e6 for name, value in pelgrom_sigma(design, point).items()}
     seeds = raw["seeds"]
     if seeds:
-        delta = np.array([held[0] - held[1] for held in (run["held_currents"] for run in seeds)])
+        delta = np.array([run["held_difference"] for run in seeds])
         quads = np.array([run["devices"]["MQ1"]["id"] + run["devices"]["MQ2"]["id"] for run in seeds])
         sigma = float(np.std(delta, ddof=1))
         mean = float(np.mean(delta))
@@ -583,10 +586,10 @@ def corner_figures(design: cell.Design, corner: str, raw: dict, choice: pulse.Pu
         figures["seeds"] = len(seeds)
         figures["quad_side_seeds_ua"] = [float(np.mean(quads)) * 1e6, float(np.std(quads, ddof=1)) * 1e6]
         # The quad current of both sides together, because the RF pair's offset only moves it between them
-        both = np.array([sum(run["devices"][name]["id"] for name in ("MQ1", "MQ2", "MQ3", "MQ4")) / 2
-                         for run in seeds])
-        figures["quad_seeds_ua"] = [float(np.mean(both)) * 1e6, float(np.std(both, ddof=1)) * 1e6]
-        figures["quad_sigma_share"] = float(np.std(both, ddof=1) / np.mean(both))
+        both = [sum(run["devices"][name]["id"] for name in ("MQ1", "MQ2", "MQ3", "MQ4")) / 2 for run in seeds]
+        quad_mean, quad_sigma, _ = spread(both)
+        figures["quad_seeds_ua"] = [quad_mean * 1e6, quad_sigma * 1e6]
+        figures["quad_sigma_share"] = quad_sigma / quad_mean
         common = [(run["nodes"]["OUTP"] + run["nodes"]["OUTN"]) / 2 - cellsim.VCM for run in seeds]
         cm_mean, cm_sigma, cm_worst = spread(common)
         figures["cm_seeds_mv"] = [cm_mean * 1e3, cm_sigma * 1e3]

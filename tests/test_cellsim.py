@@ -254,8 +254,7 @@ def test_joined_outputs_read_twice_the_source_current(design, tmp_path):
         deck = cellsim.op_deck(design, "tt", reset=False, held=True)
         deck = deck.replace(".control\n", f"IEXTRA OUTN OUTP {current:g}\n.control\n", 1)
         values = cellsim.run(deck, tmp_path / f"extra{current:g}", "held difference")
-        held = cellsim.need(values, "i(vhold)", "held difference")
-        differences[current] = 2 * held
+        differences[current] = cellsim.need(values, "held_difference", "held difference")
     moved = differences[1e-6] - differences[0.0]
     print(f"1 uA from OUTN to OUTP moved the held difference by {moved * 1e6:+.4f} uA")
     assert moved == pytest.approx(2e-6, rel=0.01)
@@ -353,11 +352,11 @@ def test_clear_deck_refuses_a_start_or_g_outside_the_supply(design):
             cellsim.clear_deck(design, "tt", start, 2e-9, g)
 
 
-def test_clear_of_the_cell_decays_with_r_on_c_eff(design, tmp_path):
+def test_clear_of_the_cell_decays_with_r_on_c_eff(design, point, tmp_path):
     """The cell's clear from 20 mV at tt, against R_on of the switch alone and C_eff of the AC run."""
     r_on = cellsim.switch_resistance(design, "tt", tmp_path / "switch")
     c_eff = cellsim.admittance(design, "tt", tmp_path / "ac")["c_eff"]
-    result = cellsim.clear(design, "tt", tmp_path / "clear", 0.02)
+    result = cellsim.clear(design, "tt", tmp_path / "clear", 0.02, point["nodes"]["G"])
     measured = cellsim.clear_time_constant(result)
     print(f"clear time constant {measured * 1e12:.1f} ps, R_on C_eff {r_on * c_eff * 1e12:.1f} ps, "
           f"even part at the end {result['even'][-1] * 1e3:+.3f} mV")

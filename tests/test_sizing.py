@@ -261,9 +261,7 @@ def test_small_signal_gain_agrees_with_tables(design, point, tmp_path):
 # Mismatch against Pelgrom
 
 def seeded_difference(design, folder, seed):
-    point = cellsim.operating_point(design, "tt", folder, seed=seed, held=True, reset=False)
-    held = point["held_currents"]
-    return held[0] - held[1]
+    return cellsim.operating_point(design, "tt", folder, seed=seed, held=True, reset=False)["held_difference"]
 
 
 def test_mismatch_sigma_agrees_with_pelgrom(design, point, tmp_path):
