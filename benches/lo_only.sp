@@ -1,5 +1,5 @@
 * correlator LO-only window with the foreground trim search
-* The sized gain, unit current and pulse come from build/bench/sizing.spice, which make benches writes.
+* The nominal code step, unit current and pulse come from build/bench/sizing.spice, which make benches writes.
 .include $ROOT/build/bench/sizing.spice
 
 * Supplies, bias and common modes
@@ -56,7 +56,7 @@ repeat 4
   let now = $code
   let before = $last_code
   let before_end = ($last_end)
-  let gain = v(sized_gain)[0]
+  let gain = v(nominal_step)[0]
   let band = 0.6*gain
   let count = $windows + 1
   set windows = "$&count"
@@ -114,7 +114,7 @@ meas tran rest_outn find v(outn) at=6.25n
 let rest = (rest_outp - rest_outn)*1000
 let end_mv = $final_end
 let trim_code = $final_code
-let trim_ua = (2*trim_code - 1023)*v(sized_unit)[0]*1e-3
+let trim_ua = (2*trim_code - 1023)*v(nominal_unit)[0]*1e-3
 let untrimmed_mv = $untrimmed
 let lo_part_mv = end_mv - rest
 let windows = $windows

@@ -1,5 +1,5 @@
 * correlator pulse bench: synchronized pulses, residue, supply, multiplier gain and the integral check
-* The sized gain and the pulse come from build/bench/sizing.spice, which make benches writes.
+* The nominal code step and the pulse come from build/bench/sizing.spice, which make benches writes.
 .include $ROOT/build/bench/sizing.spice
 
 * Supplies, bias and common mode; IBIAS hangs from VDD, so i(VDD) holds the reference too
@@ -57,7 +57,7 @@ repeat 4
   let now = $code
   let before = $last_code
   let before_end = ($last_end)
-  let gain = v(sized_gain)[0]
+  let gain = v(nominal_step)[0]
   let band = 0.6*gain
   let count = $windows + 1
   set windows = "$&count"

@@ -25,18 +25,29 @@ def op_deck(corner: str) -> str:
 
 
 @pytest.mark.parametrize("corner", list(gmid.CORNERS))
-def test_include_picks_the_corners_own_figures(corner, tmp_path):
+def test_include_gives_every_corner_the_nominal_figures(corner, tmp_path):
     if not INCLUDE.is_file():
         pytest.fail(f"{INCLUDE} is missing; run make benches")
-    print(f"reading the sized gain and unit current at {corner}")
+    print(f"reading the nominal code step and unit current at {corner}")
     deck = (f"include probe\n{gmid.corner_header(corner)}.include {INCLUDE}\n"
-            ".control\nop\nlet gain = v(sized_gain)\nlet unit = v(sized_unit)\n"
-            "echo \"gain = $&gain\"\necho \"unit = $&unit\"\n.endc\n.end\n")
-    figures = trim.run(deck, tmp_path, names=("gain", "unit"))
-    expected = sizing()["corners"][corner]
+            ".control\nop\nlet step = v(nominal_step)\nlet unit = v(nominal_unit)\n"
+            "echo \"step = $&step\"\necho \"unit = $&unit\"\n.endc\n.end\n")
+    figures = trim.run(deck, tmp_path, names=("step", "unit"))
+    expected = sizing()["corners"][benches.NOMINAL]
     print(f"  {figures} against {expected['code_step_mv']:.4g} mV and {expected['dac_unit_na']:.4g} nA")
-    assert figures["gain"] == pytest.approx(expected["code_step_mv"], rel=1e-4)
+    assert figures["step"] == pytest.approx(expected["code_step_mv"], rel=1e-4)
     assert figures["unit"] == pytest.approx(expected["dac_unit_na"], rel=1e-4)
+
+
+@pytest.mark.parametrize("path", [INCLUDE, ROOT / "benches" / "lo_only.sp", ROOT / "benches" / "pulse.sp"],
+                         ids=["include", "lo_only", "pulse"])
+def test_trimming_benches_name_no_corner(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make benches")
+    print(f"looking for a figure of the corner in {path.name}")
+    text = path.read_text().lower()
+    for word in ["sw_tox", "temper", *gmid.CORNERS]:
+        assert not re.search(rf"\b{word}\b", text), f"{path.name} names {word}"
 
 
 @pytest.mark.parametrize("change, reason", [

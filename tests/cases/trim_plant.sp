@@ -4,8 +4,8 @@
 * which goes when the bench sets lo_on = 0.
 .param code=512 lo_on=1
 .param offset_mv=60 gain_mv=1.25 sized_mv=1.25 noise_mv=0 rail_mv=600 rail_power=6 lo_mv=0 unit_na=20 cap=100f
-Bsized_gain sized_gain 0 V={sized_mv}
-Bsized_unit sized_unit 0 V={unit_na}
+Bnominal_step nominal_step 0 V={sized_mv}
+Bnominal_unit nominal_unit 0 V={unit_na}
 
 * Integrate from 1.25 ns to 6.25 ns, and saturate softly at the rail
 BINT 0 OUTP I={(offset_mv + lo_on*lo_mv + gain_mv*(code - 512))*1e-3*cap/5n}*(time > 1.25n)*(1 - (v(outp)*{1000/rail_mv})^{rail_power})

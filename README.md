@@ -123,7 +123,7 @@ The correlator's schematic is drawn from the sizing. `make schematic` writes `xs
 | IBIAS | input | 50 uA reference current into the cell |
 | VCM | input | output common-mode reference (1.2 V) |
 
-The benches are ngspice decks in `benches/`, which sign-off runs on the netlist at every corner. `make benches` writes `build/bench/sizing.spice`, which gives the decks the pulse and, for the corner being run, the sized code step and DAC unit current. It picks the corner from the kit's gate oxide and the temperature.
+The benches are ngspice decks in `benches/`, which sign-off runs on the netlist at every corner. `make benches` writes `build/bench/sizing.spice`, which gives the decks the pulse and the nominal code step and DAC unit current, the sizing's figures at tt. The include and the decks hold no figure of the corner being run, because a receiver's controller doesn't know its process corner.
 
 | bench | what it does | figures |
 | --- | --- | --- |
