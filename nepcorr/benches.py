@@ -25,7 +25,7 @@ def read_sizing(path: str | Path) -> dict:
     if not isinstance(corners, dict) or set(corners) != set(gmid.CORNERS):
         raise BenchError(f"{path} does not hold exactly the corners {', '.join(gmid.CORNERS)}")
     for name, figures in corners.items():
-        for key in ("code_step_mv", "dac_unit_na"):
+        for key in ("dac_unit_na", "dac_fine_step_na", "dac_coarse_step_na"):
             value = figures.get(key)
             if not isinstance(value, (int, float)) or not value > 0:
                 raise BenchError(f"{path}: corner {name} has {key}={value!r}")
@@ -37,14 +37,14 @@ def read_sizing(path: str | Path) -> dict:
 
 
 def sizing_include(sizing: dict) -> str:
-    """Pulse parameters and the nominal trim figures, the same at every corner."""
+    """Pulse parameters and the nominal figures of the trim DAC, the same at every corner."""
     pulse = sizing["pulse"]
     nominal = sizing["corners"][NOMINAL]
     lines = [HEADER,
              f".param amp={pulse['amplitude_mv'] * 1e-3:.6g} taum={pulse['tau_m_ns']:.6g}n",
              "",
-             "* Nominal code step in mV and unit current in nA",
-             f"Bnominal_step nominal_step 0 V={nominal['code_step_mv']:.6g}",
+             "* Fine steps that make one coarse step, and the unit current in nA, both nominal",
+             f"Bfine_per_coarse fine_per_coarse 0 V={nominal['dac_coarse_step_na'] / nominal['dac_fine_step_na']:.6g}",
              f"Bnominal_unit nominal_unit 0 V={nominal['dac_unit_na']:.6g}",
              ""]
     return "\n".join(lines)

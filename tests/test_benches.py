@@ -28,14 +28,15 @@ def op_deck(corner: str) -> str:
 def test_include_gives_every_corner_the_nominal_figures(corner, tmp_path):
     if not INCLUDE.is_file():
         pytest.fail(f"{INCLUDE} is missing; run make benches")
-    print(f"reading the nominal code step and unit current at {corner}")
+    print(f"reading the nominal step ratio and unit current at {corner}")
     deck = (f"include probe\n{gmid.corner_header(corner)}.include {INCLUDE}\n"
-            ".control\nop\nlet step = v(nominal_step)\nlet unit = v(nominal_unit)\n"
-            "echo \"step = $&step\"\necho \"unit = $&unit\"\n.endc\n.end\n")
-    figures = trim.run(deck, tmp_path, names=("step", "unit"))
+            ".control\nop\nlet ratio = v(fine_per_coarse)\nlet unit = v(nominal_unit)\n"
+            "echo \"ratio = $&ratio\"\necho \"unit = $&unit\"\n.endc\n.end\n")
+    figures = trim.run(deck, tmp_path, names=("ratio", "unit"))
     expected = sizing()["corners"][benches.NOMINAL]
-    print(f"  {figures} against {expected['code_step_mv']:.4g} mV and {expected['dac_unit_na']:.4g} nA")
-    assert figures["step"] == pytest.approx(expected["code_step_mv"], rel=1e-4)
+    ratio = expected["dac_coarse_step_na"] / expected["dac_fine_step_na"]
+    print(f"  {figures} against {ratio:.4g} and {expected['dac_unit_na']:.4g} nA")
+    assert figures["ratio"] == pytest.approx(ratio, rel=1e-4)
     assert figures["unit"] == pytest.approx(expected["dac_unit_na"], rel=1e-4)
 
 
@@ -52,7 +53,8 @@ def test_trimming_benches_name_no_corner(path):
 
 @pytest.mark.parametrize("change, reason", [
     (lambda data: data["corners"].pop("ff_hot"), "a corner missing"),
-    (lambda data: data["corners"]["tt"].update(code_step_mv=0), "a zero code step"),
+    (lambda data: data["corners"]["tt"].update(dac_fine_step_na=0), "a zero fine step"),
+    (lambda data: data["corners"]["tt"].pop("dac_coarse_step_na"), "no coarse step"),
     (lambda data: data["corners"]["ss_cold"].update(dac_unit_na="20"), "a unit current as text"),
     (lambda data: data["pulse"].pop("tau_m_ns"), "no pulse width"),
 ])
