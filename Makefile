@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 # Cells whose LVS sign-off can't judge, because they hold no device
 RING_CELLS := ptap_ring nwell_ring
 
-.PHONY: all layouts tables sizing schematic netlists benches pulse mc test check-empty-lvs check-rings signoff lock dac-sweep trim-drift trim-checks three-period clean
+.PHONY: all layouts tables sizing schematic netlists benches pulse mc test check-empty-lvs check-rings signoff lock dac-sweep trim-drift trim-checks three-period trim-noise trim-wait clean
 
 all: layouts sizing netlists benches pulse
 
@@ -84,7 +84,7 @@ signoff: layouts
 	signoff run -v $(CONFIG)
 
 # Run the LO-only row with 300 mismatch samples at each of MC_CORNERS through signoff sim
-MC_CORNERS ?= tt ff_hot
+MC_CORNERS ?= tt ss_cold ff_hot
 mc: netlists benches
 	@status=0; for corner in $(MC_CORNERS); do $(PYTHON) -m nepcorr.mc --corner $$corner || status=1; done; exit $$status
 
@@ -105,6 +105,14 @@ trim-checks: $(PYTHON)
 
 three-period: $(PYTHON)
 	$(PYTHON) -m nepcorr.trim_study three-period --out $(BUILD)/trim_study
+
+# Noise of one window and of a mean of 32 at every corner, from a .noise run of the whole cell
+trim-noise: $(PYTHON)
+	$(PYTHON) -m nepcorr.trim_noise --out $(BUILD)/trim_noise
+
+# Wait before the first trim reading, after power-up and after IBIAS returns, at every corner
+trim-wait: $(PYTHON)
+	$(PYTHON) -m nepcorr.trim_wait --out $(BUILD)/trim_wait
 
 clean:
 	rm -rf $(BUILD)

@@ -123,7 +123,7 @@ The correlator's schematic is drawn from the sizing. `make schematic` writes `xs
 | IBIAS | input | 50 uA reference current into the cell |
 | VCM | input | output common-mode reference (1.2 V) |
 
-The benches are ngspice decks in `benches/`, which sign-off runs on the netlist at every corner. `make benches` writes `build/bench/sizing.spice`, which gives the decks the pulse and the nominal code step and DAC unit current, the sizing's figures at tt. The include and the decks hold no figure of the corner being run, because a receiver's controller doesn't know its process corner.
+The benches are ngspice decks in `benches/`, which sign-off runs on the netlist at every corner. `make benches` writes `build/bench/sizing.spice`, which gives the decks the pulse, the fine steps that make one coarse step of the trim DAC and the DAC's unit current, both the sizing's figures at tt. The include and the decks hold no figure of the corner being run, because a receiver's controller doesn't know its process corner.
 
 | bench | what it does | figures |
 | --- | --- | --- |
@@ -131,7 +131,7 @@ The benches are ngspice decks in `benches/`, which sign-off runs on the netlist 
 | `lo_only` | one 6.5 ns period from a DC point with RST asserted, LO pulse of 144 mV p-p centred at 3.75 ns, RF at its common mode, 10 fF on each output; the trim search in one ngspice run | `end_mv`, `trim_code`, `trim_ua`, `untrimmed_mv`, `lo_part_mv`, `windows`, `end_cm_v` (output common mode at 6.25 ns of the search's last window) |
 | `pulse` | the `lo_only` trim search, then at the code found four runs from a DC point with RST asserted to 7.70 ns with synchronized 144 mV p-p pulses (centred at 3.75 ns, centred with RF inverted, early at 1.875 ns, late at 5.625 ns), two runs of the integral check's pulses, and four runs with DC inputs for the gain; 10 fF on each output | `peak_mv`, `inverted_peak_mv` (signed), `peak_early_mv`, `peak_late_mv`, `held_fraction` (value at 6.25 ns over the peak, centred), `residue_mv` (largest magnitude at 7.50 ns of the four pulse runs), `supply_ma` (mean VDD current from 0 to 6.5 ns, centred, which holds IBIAS because its source hangs from VDD), `gain` (V/s for each V² of input product), `trim_code`, `end_cm_v` (output common mode at 6.25 ns, centred); from the `post` script `integral_out_mv`, `integral_expected_mv` and `integral_error_pct` |
 
-The trim search runs in the `lo_only` deck's control block, in the way a receiver would run it with the RF muted. The first window is at code 512. Each next code is the present one less the end value over the sized code step, rounded, and clipped to 0 to 1023. Where the last two codes are at least 20 apart and their secant lies within 0.7 to 2 times the sized step, the secant is used instead. The search stops when the end value is within 0.6 of a code step, or when two windows read past that band with the same sign at the same end of the range, and it runs at most four windows. `doc/trim.rst` tells how the receiver runs the trim on silicon.
+The trim search runs in the `lo_only` deck's control block, in the way a receiver would run it with the RF muted. It knows its own readings and two figures of the design, the fine steps that make one coarse step and the 250 mV up to which the cell reads linearly, and nothing of the corner being run. It reads code 512, then steps two coarse codes toward zero until two windows inside the linear range give the coarse slope, and places the zero in the fine range of the nearest coarse code. The fine search then holds the coarse code and steps by the coarse slope over the ratio, or by the secant of its last two windows. It stops within 0.6 of a fine step, or where two neighbouring codes read on either side of zero, and runs at most ten windows. It keeps the code that read nearest zero. `doc/trim.rst` tells how the receiver runs the trim on silicon.
 
 The `pulse` deck holds a copy of the `lo_only` search, and `tests/test_pulse_bench.py` fails when the two differ. The residue is read at 7.50 ns, 1.00 ns after RST rises at the start of the next period, because the DC point has already cleared the outputs and a residue read in the first clear would pass with any switch. `make pulse`, which `make` runs, prints the bench's figures at tt on the schematic in about 7 s. The `residue_mismatch` row runs the `pulse` bench in 30 mismatch samples at every corner, and `lo_only_3sigma_wide` the LO-only row in 90 samples at ff_cold and ff_hot. In `signoff run` at commit cd2c3ea the residue was at most 0.23 mV in any sample, and the output common mode at the end of the window lay within 1.154 to 1.247 V in the `pulse` samples and 1.179 to 1.232 V in the `lo_only` samples, for VCM = 1.2 V.
 
@@ -139,11 +139,13 @@ The multiplier gain comes from four runs with 10 mV DC inputs on RF and LO in al
 
 | target | what it runs |
 | --- | --- |
-| `make mc` | the LO-only row with 300 mismatch samples through `signoff sim` at each corner of `MC_CORNERS` (tt and ff_hot), printing mean, 3 sigma and the worse of mean - 3 sigma and mean + 3 sigma, and failing where that is over 10 mV |
+| `make mc` | the LO-only row with 300 mismatch samples through `signoff sim` at each corner of `MC_CORNERS` (tt, ss_cold and ff_hot), printing mean, 3 sigma and the worse of mean - 3 sigma and mean + 3 sigma, and failing where that is over 10 mV |
 | `make dac-sweep` | the DAC alone at DC with 30 seeds at tt and ss_cold, every code within 300 of the middle |
 | `make trim-checks` | the two hand comparisons of the trim at tt, and the `op` bench against the sizing |
 | `make trim-drift` | 30 seeds trimmed at the corner's temperature, then run 5 C below and above with the same codes |
 | `make three-period` | three periods at tt with one seed at its trimmed code |
+| `make trim-noise` | a `.noise` and an AC run of the whole cell in the integrate phase at every corner, weighted by the 5 ns window, giving the rms noise of one window and of the mean of 32 |
+| `make trim-wait` | one window at code 520 after a hold of growing length from power-up and from IBIAS's return, at every corner, giving the least wait after which the end value is within half a fine step of its settled value |
 
 ## Checks
 
