@@ -288,13 +288,18 @@ Simulation of the foreground trim
    * - T4
      - A search with a stored gain fails beyond 12% of gain error.
      - serious
-     - The search corrects its gain by a bounded secant step, stops within 0.6 of a code step, and uses at most four windows. It takes a secant of 0.7 to 2 times the stored gain. A flatter secant is taken across a coarse carry and is refused, but a steeper one is the fine DAC's own scale.
-     - Covered. ``tests/test_trim_search.py`` runs the bench's own control block on model plants: +30%, -30% and +70% gain error converge in three windows, and offsets of both signs and a first reading clipped at a hard rail converge. Two cases are listed misses: -50% gain error ended at 11.3 mV after four windows, and a first reading clipped at a soft rail ended one code off. The band's upper end was 1.4 times the gain until commit 9b8a02b. On that cell the fine code step at ss_cold spread from 0.79 to 2.21 mV over seeds 1 to 30, 25% for each sigma against the stored 1.21 mV (a probe of the ``lo_only`` deck at codes 512 and 530, not committed), because the fine divider's slave runs in weak inversion. With the old band two samples refused a true secant and ended at 14.5 and -17.8 mV, and ``lo_only_3sigma/schematic`` read 13.3 mV at ss_cold. With the new band it read 7.3 mV at ff_cold, its worst corner, in ``signoff run`` at commit 9b8a02b. The search is still told each corner's gain, which a receiver does not know (design review, W1, still open).
+     - Replaced by the search of W1, which takes its gains from its own windows.
+     - Covered. ``tests/test_trim_search.py`` runs the bench's own search on plants whose fine step is 40% below and 40% and 70% above the nominal one, and each ends within 0.6 of a fine step.
    * - T5
      - A DAC of separate unit fingers is too large and too slow to simulate.
      - serious
      - A coarse DAC of 4 bits and a fine DAC of 6 bits, both of identical 3/1 um unit fingers, the fine one fed a divided current.
      - Covered. ``make sizing`` at commit 420eb41: the ``trim DAC`` line gives 277 um² of device area (under 300 um²), ``DAC fine range over a coarse step`` is 1.19 (ff_cold) to 1.31 (ss_hot), and ``DAC range`` is narrowest at ss_cold (±17.4 uA). The fine reference's diode is 14 repeated devices of the slave's size, because the kit's ss and ff corners follow a device's total width, and one wide diode had spread the fine range from 1.24 to 1.76 coarse steps. ``make dac-sweep`` at commit 420eb41 swept codes 212 to 812 with 30 seeds at tt and ss_cold: most seeds step back at the coarse carries, by design, by up to 64 mean steps at the middle carry. Off the coarse carries the largest error was 1.7 codes, and seeds 7, 13 and 23 also stepped back where fine bit 5 switches. One LO-only window took about 0.9 s on the schematic (a sample of four or five windows 3.6 to 5.6 s).
+   * - W1
+     - The trim search read the process corner from the models.
+     - serious
+     - Coarse slope from its own windows, fine search with the coarse code held.
+     - ``signoff run`` at commit 3ca1a33: 2.01 mV worst (ff_hot).
 
 Review of the trim plan
 -----------------------
@@ -326,8 +331,8 @@ Review of the trim plan
    * - V4
      - One noisy window is not a reading for the search.
      - serious
-     - The receiver averages about 32 windows for each reading, and the search takes a secant only from codes at least 20 apart.
-     - Covered by the sizing for the noise figure. ``make sizing`` at commit ea1b2a4: ``noise of one window`` is greatest at ff_hot (2.44 mV rms), above the fine code step at every corner. ``tests/test_trim_search.py`` runs the search on a plant with a reading error of 1.5 code steps rms (a pseudo-random function of the code, so the case repeats), which ended within 3 code steps of the true zero.
+     - The receiver averages about 32 windows for each reading, and the search takes a secant only from fine codes at least 8 apart.
+     - Covered by the sizing for the noise figure. ``make sizing`` at commit ea1b2a4: ``noise of one window`` is greatest at ff_hot (2.44 mV rms), above the fine code step at every corner. ``make trim-noise`` at commit d4caa18 puts the mean of 32 windows at 1.6 to 2.5 mV rms, because flicker noise of the quad does not average down. ``tests/test_trim_search.py`` runs the search on plants with 2.1 mV rms of reading noise (a pseudo-random function of the code, so the case repeats), which ended within 2.5 mV of the true zero.
    * - V5
      - The CI budget did not add up on two cores, and the quad fault needs more windows.
      - serious
