@@ -116,6 +116,11 @@ repeat 10
       if next_f gt 63
         let next_f = 63
       end
+
+      * Stop where the zero lies past the end of the code range that this window already reads
+      if (next_c eq c) & (next_f eq f)
+        break
+      end
       set fine_slope = "$&fine_slope"
       set first_slope = "$&fine_slope"
       set phase = 1

@@ -41,6 +41,12 @@ step_mv = 0.75
 expect = "converges"
 
 [[case]]
+name = "step_minus_50_percent"
+offset_mv = 90
+step_mv = 0.625
+expect = "converges"
+
+[[case]]
 name = "step_plus_70_percent"
 offset_mv = -40
 step_mv = 2.125
@@ -103,6 +109,12 @@ name = "first_reading_clipped"
 offset_mv = 450
 rail_mv = 300
 expect = "converges"
+
+[[case]]
+name = "first_reading_clipped_past_the_range"
+offset_mv = 560
+rail_mv = 300
+expect = "code_0"
 
 [[case]]
 name = "first_reading_clipped_hard_rail"
