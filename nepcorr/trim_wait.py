@@ -5,8 +5,6 @@ from __future__ import annotations
 import argparse
 import concurrent.futures
 import json
-import math
-import numbers
 import re
 import sys
 import time
@@ -14,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Mapping, Sequence
 
-from nepcorr import cellsim, gmid, schematic, trim
+from nepcorr import cellsim, gmid, schematic, trim, trim_study
 
 ROOT = trim.ROOT
 OUTPUT = ROOT / "build" / "trim_wait"
@@ -77,15 +75,11 @@ STEADY = Case("steady", "hold from the DC point", 0.0, False)
 # Figures
 
 def finite(value, name: str) -> float:
-    """A real, finite number; None, a flag, text or NaN fails rather than reading as zero."""
-    if value is None:
-        raise WaitError(f"{name} is missing")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise WaitError(f"{name} is not a number ({value!r})")
-    value = float(value)
-    if not math.isfinite(value):
-        raise WaitError(f"{name} is {value}")
-    return value
+    """A real, finite number, by the trim study's own rule; None, a flag, text or NaN fails."""
+    try:
+        return trim_study.finite(value, name)
+    except trim_study.StudyError as error:
+        raise WaitError(str(error)) from error
 
 
 def read_run(log: str, names: Sequence[str] = FIGURES) -> dict[str, float]:
@@ -144,10 +138,9 @@ def code_steps(sizing: Mapping, corners: Sequence[str]) -> dict[str, float]:
     steps = {}
     for corner in corners:
         try:
-            value = sizing["corners"][corner]["code_step_mv"]
-        except (KeyError, TypeError) as error:
-            raise WaitError(f"the sizing holds no code_step_mv at {corner}") from error
-        steps[corner] = finite(value, f"the sizing's {corner} code_step_mv")
+            steps[corner] = trim_study.sizing_figures(sizing, corner, ("code_step_mv",))["code_step_mv"]
+        except trim_study.StudyError as error:
+            raise WaitError(str(error)) from error
         if steps[corner] <= 0:
             raise WaitError(f"the sizing's {corner} code_step_mv is {steps[corner]:g}")
     return steps
@@ -446,22 +439,14 @@ def study(out: Path, corners: Sequence[str], code: int, hold_step_ns: float, wor
           f"then each case at waits of {', '.join(f'{wait:g}' for wait in WAITS_US)} µs")
     run_jobs(jobs, out, code, hold_step_ns, workers, results)
 
-    # Double the longest wait while it reads outside the agreement limit
-    while True:
-        more = extend(results, corners, agree_mv, LONGEST_US)
-        if not more:
-            break
-        print(f"{len(more)} case(s) not yet settled, extending: {', '.join(job.label for job in more)}")
-        run_jobs(more, out, code, hold_step_ns, workers, results)
-
-    # Bisect toward the least wait that reads within the limit
+    # Double the longest wait while it reads outside the agreement limit, then bisect toward the least wait
+    # that reads within the limit
     limits = {corner: WAIT_LIMIT_STEPS * step for corner, step in steps.items()}
-    while True:
-        more = refine(results, corners, limits, RESOLUTION_US)
-        if not more:
-            break
-        print(f"bisecting {len(more)} case(s): {', '.join(job.label for job in more)}")
-        run_jobs(more, out, code, hold_step_ns, workers, results)
+    for what, more_jobs in (("extending", lambda: extend(results, corners, agree_mv, LONGEST_US)),
+                            ("bisecting", lambda: refine(results, corners, limits, RESOLUTION_US))):
+        while more := more_jobs():
+            print(f"{what} {len(more)} case(s): {', '.join(job.label for job in more)}")
+            run_jobs(more, out, code, hold_step_ns, workers, results)
     elapsed = time.monotonic() - start
 
     # Print the tables
