@@ -3,7 +3,7 @@ Design review
 
 These tables carry every finding of the design review of the correlator architecture, the cases of the second review of the plan, and the findings of the later reviews and simulations into the project. A row names the case that fails, how serious it is, the fix that the design takes, and the test or run that covers it. Where that test is not built yet, the row says so, and the matching ``unbuilt`` or ``nepcorr:spec`` row stays in ``signoff/pending`` until it is.
 
-The sizing code is built. A row that it covers names the line of its output, with the worst figure and its corner, from the run of ``make sizing`` at commit 9b8a02b (see Sizing of the correlator), which redrew the CMFB (P2). A row that names commit ea1b2a4 or 420eb41 quotes the cell before that change, and says so. The correlator's schematic and its ``op`` and ``lo_only`` benches are built. A row that they cover names the figure of ``signoff sim`` on the schematic at commit 420eb41, or of the study target that ran on that schematic (see Trimming the correlator's offset). The ``pulse`` bench is built too, and a row that it covers names the figure of ``signoff run`` at commit 9b8a02b on the schematic, which the table at the end of this page holds for every corner. The layout is not built yet. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
+The sizing code is built. A row that it covers names the line of its output, with the worst figure and its corner, from the run of ``make sizing`` at commit 9b8a02b (see Sizing of the correlator), which redrew the CMFB (P2). A row that names commit ea1b2a4 or 420eb41 quotes the cell before that change, and says so. The correlator's schematic and its ``op`` and ``lo_only`` benches are built. A row that they cover names the figure of ``signoff run`` on the schematic at commit 3ca1a33, or of the study target that ran at commit d4caa18 (see Trimming the correlator's offset). The ``pulse`` bench is built too, and a row that it covers names the figure of ``signoff run`` at commit 9b8a02b on the schematic, which the table at the end of this page holds for every corner. The layout is not built yet. The failing cases and their figures are those of the reviews, and the second review's cases were checked here by working their arithmetic from the plan's own figures, as each row states.
 
 The auto-zero loop and then the output commutator were dropped for a foreground trim. The findings that concern only them are marked superseded and kept for the record.
 
@@ -218,7 +218,7 @@ Simulations of the commutator
      - No commutator arrangement held the LO-only row and the peak together.
      - serious
      - Superseded. The offset is trimmed in the foreground by a current DAC.
-     - Covered for the offset by the trim. The ``lo_only`` bench on the schematic at commit 420eb41 left abs(mean +- 3 sigma) of 4.1 mV (tt), 8.1 mV (ss_cold), 3.4 mV (ss_hot), 4.8 mV (ff_cold) and 4.1 mV (ff_hot), each under the 10 mV row. The peak half is the pulse bench's, and with the trim in place it misses at ss_hot (97.0 mV in ``signoff run`` at commit b074351, ``nepcorr:spec:pulse_peak*``).
+     - Covered for the offset by the trim. The LO-only row of ``signoff run`` at commit 3ca1a33 left abs(mean +- 3 sigma) of 1.39 mV (ss_cold) to 2.01 mV (ff_hot), each under the 10 mV row. The peak half is the pulse bench's, and with the trim in place it is met at every corner (146.5 mV at ss_hot in the same run).
 
 Review of the offset study and the sizing
 -----------------------------------------
@@ -236,7 +236,7 @@ Review of the offset study and the sizing
      - The study ran three corners, and the sizing needs five.
      - serious
      - The sizing runs the five corners, with each corner's passives.
-     - Covered. ``make sizing`` at commit ea1b2a4 printed a table for tt, ss_cold, ss_hot, ff_cold and ff_hot, with C_int at each corner's MiM (19.6 fF at ff to 28.7 fF at ss). The LO-only row ran at the five corners on the schematic at commit 420eb41, with 30 samples each, worst at ss_cold (8.1 mV). ff_cold, which the study did not run, was the corner that first missed (17.9 mV at commit 0f52914), and it led to the DAC change of T5.
+     - Covered. ``make sizing`` at commit ea1b2a4 printed a table for tt, ss_cold, ss_hot, ff_cold and ff_hot, with C_int at each corner's MiM (19.6 fF at ff to 28.7 fF at ss). The LO-only row ran at the five corners on the schematic at commit 3ca1a33, with 30 samples each, worst at ff_hot (2.01 mV). ff_cold, which the study did not run, was the corner that first missed (17.9 mV at commit 0f52914), and it led to the DAC change of T5.
    * - R2
      - The residue was read where the operating point had already cleared the outputs, so it read about zero for any switch.
      - serious
@@ -246,12 +246,12 @@ Review of the offset study and the sizing
      - The commutator residual check compared a figure that other terms exceed.
      - serious
      - Superseded with the commutator. The trim's two hand comparisons take its place.
-     - Covered. ``make trim-checks`` on the schematic at commit 420eb41: a 1 uA source between the quad drains moved the untrimmed end value by -44.61 mV against -44.65 mV by hand, and one fine code step was 1.107 mV against 1.099 mV.
+     - Covered. ``make trim-checks`` on the schematic at commit d4caa18: a 1 uA source between the quad drains moved the untrimmed end value by -68.62 mV against -69.30 mV by hand, and one fine code step was 1.707 mV against 1.707 mV.
    * - R4
      - An ideal CMFB would have decided the common-mode term that the study measured.
      - serious
      - Superseded with the commutator. The sized CMFB is drawn in transistors.
-     - Covered for the trim. ``make three-period`` at commit 420eb41 ran three periods at tt with seed 1 at its trimmed code 629, and the end values were +0.123, +0.128 and +0.127 mV. The ss -40 C run of the finding went with the commutator and was not made.
+     - Covered for the trim. ``make three-period`` at commit d4caa18 ran three periods at tt with seed 1 at its trimmed code 649, and the end values were +0.493, +0.514 and +0.511 mV. The ss -40 C run of the finding went with the commutator and was not made.
    * - R5
      - The sizing's offset sum left out the terms that B1 measured.
      - serious
@@ -274,17 +274,17 @@ Simulation of the foreground trim
      - The peak at ss 85 C was only 2% over the sizing's margin of 1.4, before the DAC's capacitance and the high MiM corner.
      - serious
      - The sizing counts the DAC and the corner's MiM in the leaky peak, and makes C_int smaller.
-     - Open. ``make sizing`` at commit ea1b2a4 predicted a leaky peak of 158.5 mV at ss_hot (margin 1.59), but on the schematic ``signoff run`` at commit b074351 gave ``peak_mv`` = 97.0 mV there, under the row's 100 mV, so no margin is left. The sizing's pulse K and the CMFB's compensation capacitors take it (design review, P1 and P2). ``nepcorr:spec:pulse_peak*`` stays pending with that figure.
+     - Covered on the schematic. ``signoff run`` at commit 3ca1a33 gave ``peak_mv`` of 146.5 mV at ss_hot, the least corner, a margin of 1.46, after the sizing took its pulse K from a transient and the CMFB was redrawn (P1, P2). ``nepcorr:spec:pulse_peak`` stays pending until the layout is drawn.
    * - T2
      - The trim holds only near the temperature at which it was made (1.0 to 1.3 mV/C).
      - serious
      - The LO-only bench trims at each corner's own temperature, and the datasheet states when to trim again.
-     - Covered. ``make trim-drift`` on the schematic at commit 420eb41, 30 seeds trimmed at the corner's temperature and run 5 C below and above: the drift was 0.015, 0.013 and 0.012 mV/C on the mean and 0.45, 0.66 and 0.68 mV/C at 3 sigma (tt, ss_cold, ff_cold). abs(mean +- 3 sigma) rose to 5.6 mV at tt, 9.2 mV at ss_cold and 7.2 mV at ff_cold. The trim guide tells the receiver to trim again after 5 C.
+     - Covered at three corners. ``make trim-drift`` on the schematic at commit d4caa18, 30 seeds trimmed at the corner's temperature and run 5 C below and above: the drift was 0.027, 0.022 and 0.022 mV/C on the mean and 0.69, 0.97 and 1.08 mV/C at 3 sigma (tt, ss_cold, ff_cold). abs(mean +- 3 sigma) rose to 4.29 mV at tt, 5.59 mV at ss_cold and 6.46 mV at ff_cold. The trim guide tells the receiver to trim again after 5 C. ss_hot and ff_hot were not run.
    * - T3
      - The trim hides a quad device narrowed by 25%.
      - serious
      - The LO-only bench prints ``trim_ua``, and the own row ``trim_current`` holds it at 19 uA or less in every sample.
-     - Covered. The ``trim_current`` row on the schematic at commit 420eb41 is met at every corner, at most 7.08 uA (ss_cold). The ``quad_device_width`` fault (MQ1 at half width, one halving) ran every sample to code 1023 at commit 0f52914, with ``trim_current`` at 22.7 uA (ff_hot). In CI at commit eabbbcd sign-off caught it on the LO-only row with one halving, at -1157 mV (ss_cold). ``tests/test_trim_search.py`` runs the bench's search on plants that end at codes 30 and 993, which print 19.26 uA, just past the row, and at codes 40 and 983, which print 18.86 uA.
+     - Covered. The ``trim_current`` row of ``signoff run`` at commit 3ca1a33 is met at every corner, at most 8.93 uA (ss_cold). The ``quad_device_width`` fault (MQ1 at half width, one halving) ran every sample to code 1023 at commit 0f52914, with ``trim_current`` at 22.7 uA (ff_hot). In ``signoff run`` at commit 3ca1a33 sign-off caught it on the LO-only row with one halving, at -1158 mV (ss_cold). ``tests/test_trim_search.py`` runs the bench's search on plants that end at codes 30 and 993, which print 19.26 uA, just past the row, and at codes 40 and 983, which print 18.86 uA.
    * - T4
      - A search with a stored gain fails beyond 12% of gain error.
      - serious
@@ -327,12 +327,12 @@ Review of the trim plan
      - A trim row in shares of the DAC's range is loosened by a larger DAC.
      - serious
      - The own row ``trim_current`` holds the correction current in uA, at most 19 uA in every sample, and the LO-only row counts as met only where it passes too.
-     - Covered on the schematic. The ``trim_current`` row is met at every corner at commit 420eb41 (at most 7.08 uA), and so is the LO-only row.
+     - Covered on the schematic. The ``trim_current`` row is met at every corner at commit 3ca1a33 (at most 8.93 uA), and so is the LO-only row.
    * - V4
      - One noisy window is not a reading for the search.
      - serious
      - The receiver averages about 32 windows for each reading, and the search takes a secant only from fine codes at least 8 apart.
-     - Covered by the sizing for the noise figure. ``make sizing`` at commit ea1b2a4: ``noise of one window`` is greatest at ff_hot (2.44 mV rms), above the fine code step at every corner. ``make trim-noise`` at commit d4caa18 puts the mean of 32 windows at 1.6 to 2.5 mV rms, because flicker noise of the quad does not average down. ``tests/test_trim_search.py`` runs the search on plants with 2.1 mV rms of reading noise (a pseudo-random function of the code, so the case repeats), which ended within 2.5 mV of the true zero.
+     - Covered. The sizing's ``noise of one window``, which counts only the drain thermal noise of the loads and the quad, is 2.97 to 3.62 mV rms (ff_hot), above the fine code step at every corner, as ``make trim-noise`` printed it at commit d4caa18. That run puts one window of the whole cell at 4.4 to 5.5 mV rms and the mean of 32 windows at 1.6 to 2.5 mV rms, because flicker noise of the quad does not average down. ``tests/test_trim_search.py`` runs the search on plants with 2.1 mV rms of reading noise (a pseudo-random function of the code, so the case repeats), which ended within 2.5 mV of the true zero.
    * - V5
      - The CI budget did not add up on two cores, and the quad fault needs more windows.
      - serious
@@ -366,6 +366,11 @@ Review of the pulse bench
      - serious
      - G made high-gain, each output sensed by its own pair.
      - ``signoff run`` at commit cd2c3ea: ``residue_mismatch`` 0.23 mV worst.
+   * - P3
+     - At 1.62 V the peak rows fail, and CI runs only 1.8 V.
+     - moderate
+     - None yet. The port table states 1.8 V.
+     - Pulse bench at commit e17365e, least peak (ss_hot): 109.3 mV at 1.71 V, 43.1 mV at 1.62 V. ``unbuilt:study:crossings`` stays pending.
 
 Audit of the project's own checks
 ---------------------------------

@@ -667,7 +667,7 @@ For the PMOS the axes hold VSG, VSD and VBS, and every column is a magnitude. Th
 Known limits of the models
 --------------------------
 
-- The noise of one window counts the drain thermal noise of each output's load and its two quad devices, 4kT·γ·gm with γ = 1, integrated over the window with the leak. The cascodes, the CMFB and the DAC are not counted. The fast CMFB loop's sinks enter at the quad sources, so their noise reaches the outputs as common mode.
+- The noise of one window counts the drain thermal noise of each output's load and its two quad devices, 4kT·γ·gm with γ = 1, integrated over the window with the leak. The cascodes, the CMFB and the DAC are not counted. The fast CMFB loop's sinks enter at the quad sources, so their noise reaches the outputs as common mode. Flicker noise is not counted either. A ``.noise`` run of the whole cell (``make trim-noise`` at commit d4caa18) puts one window at 4.4 to 5.5 mV rms, 1.4 to 1.6 times the sizing's figure (see Trimming the correlator's offset).
 - The Pelgrom estimate of the difference current counts the quad devices, the loads and the trim DAC only, with the kit's VT mismatch term. The 30 seeds simulate every device with the kit's own mismatch models, and they give the sigma behind the DAC-range budget and the untrimmed end value.
 - The kit's 1.8 V FET models have their mulu0 and deltox lines commented out, so neither the corners nor the mismatch seeds carry a mobility or oxide-thickness offset of that kind.
 - K is taken from a transient with the outputs joined, so their difference does not move in that run, and the leaky peak rests on C_eff and tau_o from the AC runs.

@@ -151,9 +151,9 @@ These figures come from the ``lo_only`` row of ``signoff run`` at commit 3ca1a33
      - 4.13 (3 to 6)
      - 0.04, 1.42
 
-The row asks for 10 mV at every corner, and every corner meets it on these samples. No sample ends more than 1.56 mV from zero. Over the 90 samples of the ``lo_only_3sigma_wide`` row the end value is 2.27 mV at ff_cold and 2.04 mV at ff_hot, and one sample at ff_cold ends 4.34 mV from zero. The correction current stays under 9 uA at every corner, far inside the 19 uA of the ``trim_current`` row. The output common mode at the end of the kept window lay within 1.186 to 1.226 V in every sample of the row.
+The row asks for 10 mV at every corner, and every corner meets it on these 30 samples. No sample ends more than 1.56 mV from zero. Over the 90 samples of the ``lo_only_3sigma_wide`` row the end value is 2.27 mV at ff_cold and 2.04 mV at ff_hot, and one sample at ff_cold ends 4.34 mV from zero. The correction current stays under 9 uA at every corner, far inside the 19 uA of the ``trim_current`` row. The output common mode at the end of the kept window lay within 1.186 to 1.226 V in every sample of the row.
 
-``make mc`` at commit d4caa18 ran 300 samples at each of its three corners.
+``make mc`` at commit d4caa18 ran 300 samples (seeds 1 to 300) at each of its three corners, and ``python -m nepcorr.mc --corner`` ran ss_hot and ff_cold the same way at commit e17365e. Every corner meets the row with 300 samples. Seeds 31 to 60 alone give 1.90 mV at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -173,13 +173,39 @@ The row asks for 10 mV at every corner, and every corner meets it on these sampl
      - 2.11
      - 2.12
      - -1.17, 6.37
+   * - ss_hot
+     - 0.02
+     - 1.37
+     - 1.39
+     - -0.98, 1.07
+   * - ff_cold
+     - -0.00
+     - 2.69
+     - 2.69
+     - -6.12, 6.17
    * - ff_hot
      - -0.08
      - 1.81
      - 1.89
      - -1.56, 1.30
 
-Every sample ended within ten windows, after at most 7 at tt, 9 at ss_cold and 8 at ff_hot. At ss_cold a coarse carry of a few samples steps up by more than the fine range, so that no code reads zero. The search then stops at the nearer side of the gap, which left the greatest sample at 6.37 mV.
+Every sample ended within ten windows, after at most 7 at tt, 9 at ss_cold, 7 at ss_hot, 7 at ff_cold and 8 at ff_hot. At ss_cold and ff_cold a coarse carry of a few samples steps up instead of back, so that no code reads zero. The search then stops at the nearer side of the gap, which left samples up to 6.37 mV from zero. Fixed-code windows at commit e17365e show two such gaps at ff_cold, where the sizing's fine step is 1.88 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - last fine code and its end value
+     - next coarse code and its end value
+     - code kept
+   * - 278
+     - 511, -9.59 mV
+     - 512, +6.17 mV
+     - 512
+   * - 176
+     - 575, -6.12 mV
+     - 576, +14.91 mV
+     - 575
 
 The fine range first spanned 1.24 to 1.76 coarse steps, because the fine reference was divided by one wide diode against a narrow slave, and the kit's ss and ff corners follow a device's total width. A diode of repeated devices as wide as the slave, and a division of 14:1, brought the fine range to 1.19 to 1.31 coarse steps (see Sizing of the correlator).
 

@@ -79,9 +79,9 @@ At tt and 27 °C, with CLK at 1.8 V and both ends at 1.2 V, the default switch h
 
 ### MiM capacitor array
 
-`MimArray(w=4.0, l=4.0, columns=2, rows=2, anti_parallel=True)` places unit `sky130_fd_pr__cap_mim_m3_1` capacitors, each drawn by the kit's generator, in an array that is routed on met4. With `anti_parallel=True` each unit is in the same half as its mirror image through the array's centre, and the two halves are joined top to bottom plate the opposite way round, so the floating capacitor between A and B looks the same from both ports and both halves share one centroid. The unit count must then be a multiple of 4. With `anti_parallel=False` every top plate is on A.
+`MimArray(w=4.0, l=4.0, columns=2, rows=2, anti_parallel=True)` places unit `sky130_fd_pr__cap_mim_m3_1` capacitors, each drawn by the kit's generator, in an array that is routed on met4. With `anti_parallel=True` each unit is in the same half as its mirror image through the array's centre, and the two halves are joined top to bottom plate the opposite way round, so the bottom plates are split evenly between A and B and both halves share one centroid. The unit count must then be a multiple of 4. With `anti_parallel=False` every top plate is on A.
 
-The kit's figures of 2 fF/um2 and 0.19 fF/um give 35.0 fF for each default unit and 140.2 fF between A and B, and ngspice reads 137.8 fF at tt (`tests/test_mim_array.py` at commit 5782746). Magic's extraction of the default cell with coupling capacitance (`extract all`, then `ext2spice cthresh 0`, at the same commit) adds 11.0 fF of wiring between A and B. Units sit 1.14 um apart, which the capm-to-met3 spacing of 1.34 um sets. The ports A and B are labelled on met4.
+The kit's figures of 2 fF/um2 and 0.19 fF/um give 35.0 fF for each default unit and 140.2 fF between A and B, and ngspice reads 137.8 fF at tt (`tests/test_mim_array.py` at commit 5782746). Magic's extraction of the default cell with coupling capacitance (`extract all`, then `ext2spice cthresh 0`, at the same commit) adds 11.0 fF of wiring between A and B. `signoff extract` of the default cell at commit e17365e gives the same 11.0 fF, and its wiring adds more capacitance to the substrate on B (3.47 fF) than on A (2.04 fF). Units sit 1.14 um apart, which the capm-to-met3 spacing of 1.34 um sets. The ports A and B are labelled on met4.
 
 ### Guard rings
 
@@ -114,7 +114,7 @@ The correlator's schematic is drawn from the sizing. `make schematic` writes `xs
 
 | port | direction | description |
 | --- | --- | --- |
-| VDD, VSS | supply | 1.8 V and ground |
+| VDD, VSS | supply | 1.8 V and ground. The schematic meets the rows at 1.8 V. At 1.62 V the four peak rows fail (see below) |
 | RFP, RFN | input | received pulse, differential, at the RF common mode (1.2 V) |
 | LOP, LON | input | template, differential, at the LO common mode (1.4 V) |
 | OUTP, OUTN | output | integrated differential voltage |
@@ -122,6 +122,16 @@ The correlator's schematic is drawn from the sizing. `make schematic` writes `xs
 | TRIM[9:0] | input | trim code, TRIM[9] the most significant; a bit at VDD steers its current to the OUTP side |
 | IBIAS | input | 50 uA reference current into the cell |
 | VCM | input | output common-mode reference (1.2 V) |
+
+The specification holds VDD at 1.8 V at every corner and states no tolerance, so sign-off runs every bench at 1.8 V. The table gives the `pulse` bench at lower supplies, run outside sign-off at commit e17365e through `nepcorr.trim.cell_deck` with `cellsim.VDD` set to the supply, so that VDD, the RST levels and the trim bits follow it while RF, LO and VCM keep their common modes. Each figure is the worst of the five corners, at the corner named. The `op` and `lo_only` benches were not run below 1.8 V.
+
+| VDD | `peak_mv` | `inverted_peak_mv` | `peak_early_mv`, `peak_late_mv` | `residue_mv` |
+| --- | --- | --- | --- | --- |
+| 1.80 V | 146.5 (ss_hot) | -147.4 (ss_hot) | 146.1, 146.6 (ss_hot) | 0.066 (ss_cold) |
+| 1.71 V | 109.3 (ss_hot) | -109.8 (ss_hot) | 109.2, 109.3 (ss_hot) | 0.151 (ss_cold) |
+| 1.62 V | 43.1 (ss_hot) | -43.8 (ss_hot) | 43.2, 43.0 (ss_hot) | 0.074 (ss_cold) |
+
+At 1.62 V the four peak rows (`pulse_peak`, `inverted_peak`, `peak_early`, `peak_late`) fail at tt, ss_hot and ff_hot, and the residue row is still met. There the gain falls to 17 to 32% of its value at 1.8 V, and the held fraction from 0.97 to 0.98 to 0.69 to 0.76. The 1.80 V figures equal those of `signoff run` at commit 3ca1a33.
 
 The benches are ngspice decks in `benches/`, which sign-off runs on the netlist at every corner. `make benches` writes `build/bench/sizing.spice`, which gives the decks the pulse, the fine steps that make one coarse step of the trim DAC and the DAC's unit current, both the sizing's figures at tt. The include and the decks hold no figure of the corner being run, because a receiver's controller doesn't know its process corner.
 
