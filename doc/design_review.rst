@@ -370,7 +370,7 @@ Review of the pulse bench
      - At 1.62 V the peak rows fail, and CI runs only 1.8 V.
      - moderate
      - None yet. The port table states 1.8 V.
-     - Pulse bench at commit e17365e, least peak (ss_hot): 109.3 mV at 1.71 V, 43.1 mV at 1.62 V. ``unbuilt:study:crossings`` stays pending.
+     - ``signoff sim`` of the pulse bench at commit 867427e, least peak (ss_hot): 109.3 mV at 1.71 V, 43.1 mV at 1.62 V. ``unbuilt:study:crossings`` stays pending.
 
 Audit of the project's own checks
 ---------------------------------

@@ -123,15 +123,15 @@ The correlator's schematic is drawn from the sizing. `make schematic` writes `xs
 | IBIAS | input | 50 uA reference current into the cell |
 | VCM | input | output common-mode reference (1.2 V) |
 
-The specification holds VDD at 1.8 V at every corner and states no tolerance, so sign-off runs every bench at 1.8 V. The table gives the `pulse` bench at lower supplies, run outside sign-off at commit e17365e through `nepcorr.trim.cell_deck` with `cellsim.VDD` set to the supply, so that VDD, the RST levels and the trim bits follow it while RF, LO and VCM keep their common modes. Each figure is the worst of the five corners, at the corner named. The `op` and `lo_only` benches were not run below 1.8 V.
+The specification holds VDD at 1.8 V at every corner and states no tolerance, so sign-off runs every bench at 1.8 V. The table gives the `pulse` bench at lower supplies from `signoff sim signoff/nepcorr.toml pulse --schematic --at vdd=1.71,1.62` at commit 867427e, in which VDD, the RST levels and the trim bits follow the supply while RF, LO and VCM keep their common modes. Each figure is the worst of the five corners, at the corner named, and the 1.80 V line is that of `signoff run` at commit 3ca1a33. The `op` and `lo_only` benches were not run below 1.8 V.
 
-| VDD | `peak_mv` | `inverted_peak_mv` | `peak_early_mv`, `peak_late_mv` | `residue_mv` |
-| --- | --- | --- | --- | --- |
-| 1.80 V | 146.5 (ss_hot) | -147.4 (ss_hot) | 146.1, 146.6 (ss_hot) | 0.066 (ss_cold) |
-| 1.71 V | 109.3 (ss_hot) | -109.8 (ss_hot) | 109.2, 109.3 (ss_hot) | 0.151 (ss_cold) |
-| 1.62 V | 43.1 (ss_hot) | -43.8 (ss_hot) | 43.2, 43.0 (ss_hot) | 0.074 (ss_cold) |
+| VDD | `peak_mv` | `inverted_peak_mv` | `peak_early_mv`, `peak_late_mv` | `residue_mv` | `residue_mv`, 30 mismatch samples |
+| --- | --- | --- | --- | --- | --- |
+| 1.80 V | 146.5 (ss_hot) | -147.4 (ss_hot) | 146.1, 146.6 (ss_hot) | 0.066 (ss_cold) | 0.195 (ss_cold) |
+| 1.71 V | 109.3 (ss_hot) | -109.8 (ss_hot) | 109.2, 109.3 (ss_hot) | 0.151 (ss_cold) | 0.371 (ss_cold) |
+| 1.62 V | 43.1 (ss_hot) | -43.8 (ss_hot) | 43.2, 43.0 (ss_hot) | 0.074 (ss_cold) | 0.113 (ss_cold) |
 
-At 1.62 V the four peak rows (`pulse_peak`, `inverted_peak`, `peak_early`, `peak_late`) fail at tt, ss_hot and ff_hot, and the residue row is still met. There the gain falls to 17 to 32% of its value at 1.8 V, and the held fraction from 0.97 to 0.98 to 0.69 to 0.76. The 1.80 V figures equal those of `signoff run` at commit 3ca1a33.
+At 1.62 V the four peak rows (`pulse_peak`, `inverted_peak`, `peak_early`, `peak_late`) fail at tt, ss_hot and ff_hot, and both residue rows are still met. The logs of the same run also show that at 1.62 V the gain falls to 17 to 32% of its value at 1.8 V, and the held fraction to 0.69 to 0.76, against 0.97 to 0.98 at 1.8 V.
 
 The benches are ngspice decks in `benches/`, which sign-off runs on the netlist at every corner. `make benches` writes `build/bench/sizing.spice`, which gives the decks the pulse, the fine steps that make one coarse step of the trim DAC and the DAC's unit current, both the sizing's figures at tt. The include and the decks hold no figure of the corner being run, because a receiver's controller doesn't know its process corner.
 
