@@ -90,7 +90,7 @@ The search knows its own readings and two figures of the design: the fine steps 
 #. Stop when a reading lies within 0.6 of the fine slope, or when two neighbouring fine codes read on either side of zero, or at the end of the code range, or after ten readings.
 #. Keep the code whose reading lay nearest zero, and hold it as the static trim code.
 
-The ``lo_only`` bench runs exactly this search in ngspice, one window for each reading, because the benches read without noise. The ``pulse`` bench runs a copy of it. On the search's model plant, readings with 2.1 mV rms of noise ended 0.75 to 2.5 mV from the true zero in four cases, and a search whose readings were single windows, with 5.85 mV rms, ended 4.75 mV from it (``tests/test_trim_search.py``). On silicon the reading's noise adds to the trimmed figures below in this way.
+The ``lo_only`` and ``pulse`` benches run exactly this search in ngspice (``benches/trim_search.inc``), one window for each reading, because the benches read without noise. On the search's model plant, readings with 2.1 mV rms of noise ended 0.75 to 2.5 mV from the true zero in four cases, and a search whose readings were single windows, with 5.85 mV rms, ended 4.75 mV from it (``tests/test_trim_search.py``). On silicon the reading's noise adds to the trimmed figures below in this way.
 
 Repeat the trim at power-up and whenever the die temperature has moved by more than 5 C since the last one. Over 5 C the trimmed end value moved by 0.69 to 1.08 mV/C at 3 sigma, so the step adds 3.4 to 5.4 mV at 3 sigma (see Drift below).
 

@@ -10,6 +10,8 @@ from nepcorr import cellsim, gmid
 
 ROOT = Path(__file__).resolve().parents[1]
 LO_ONLY = ROOT / "benches" / "lo_only.sp"
+SEARCH = ROOT / "benches" / "trim_search.inc"
+SEARCH_INCLUDE = ".include $ROOT/benches/trim_search.inc\n"
 NETLIST = ROOT / "build" / "spice" / "correlator.spice"
 FIGURES = ("end_mv", "trim_code", "trim_ua", "untrimmed_mv", "lo_part_mv", "windows")
 TIMEOUT_S = 600

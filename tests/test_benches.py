@@ -40,8 +40,9 @@ def test_include_gives_every_corner_the_nominal_figures(corner, tmp_path):
     assert figures["unit"] == pytest.approx(expected["dac_unit_na"], rel=1e-4)
 
 
-@pytest.mark.parametrize("path", [INCLUDE, ROOT / "benches" / "lo_only.sp", ROOT / "benches" / "pulse.sp"],
-                         ids=["include", "lo_only", "pulse"])
+@pytest.mark.parametrize("path", [INCLUDE, ROOT / "benches" / "lo_only.sp", ROOT / "benches" / "pulse.sp",
+                                  ROOT / "benches" / "trim_search.inc"],
+                         ids=["include", "lo_only", "pulse", "search"])
 def test_trimming_benches_name_no_corner(path):
     if not path.is_file():
         pytest.fail(f"{path} is missing; run make benches")

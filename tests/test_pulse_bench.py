@@ -7,21 +7,19 @@ from nepcorr.analysis import integral
 from tests.conftest import ROOT
 
 PULSE = ROOT / "benches" / "pulse.sp"
-SEARCH_START = "* Search the code, one window at a time"
-SEARCH_END = "  destroy all\nend\n"
 CHECK_START = "* Run the integral check's own pulses"
 CHECK_END = "* Measure the gain"
 CHECK_HEIGHT = "alterparam height = 0.03"
 
 
-def search(text: str) -> str:
-    start = text.index(SEARCH_START)
-    return text[start:text.index(SEARCH_END, start) + len(SEARCH_END)]
-
-
-def test_search_is_the_lo_only_search():
-    print("comparing the pulse bench's trim search with the LO-only bench's")
-    assert search(PULSE.read_text()) == search(trim.LO_ONLY.read_text())
+@pytest.mark.parametrize("path", [PULSE, trim.LO_ONLY], ids=["pulse", "lo_only"])
+def test_search_is_the_shared_search(path):
+    """Each trimming deck includes the one search in its .control section and holds no loop of its own."""
+    print(f"looking for the shared trim search in {path.name}")
+    control = trim.control_block(path.read_text())
+    assert control.count(trim.SEARCH_INCLUDE) == 1
+    assert "fine_per_coarse" not in control
+    assert "fine_per_coarse" in trim.SEARCH.read_text()
 
 
 def check_deck(height: float) -> str:

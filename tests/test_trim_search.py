@@ -31,6 +31,8 @@ def plant_deck(case: dict, trace: bool = False) -> str:
     elif case.get("edit") == "nan_outp":
         text += "BNAN OUTQ 0 V=sqrt(-1 - v(outp)*0)\nRNAN OUTQ OUTP 1\n"
     control = trim.control_block(trim.LO_ONLY.read_text())
+    assert control.count(trim.SEARCH_INCLUDE) == 1, "the LO-only bench no longer includes the search"
+    control = control.replace(trim.SEARCH_INCLUDE, trim.SEARCH.read_text())
 
     # Echo every window with the phase it was read in
     if trace:

@@ -143,7 +143,7 @@ The benches are ngspice decks in `benches/`, which sign-off runs on the netlist 
 
 The trim search runs in the `lo_only` deck's control block, in the way a receiver would run it with the RF muted. It knows its own readings and two figures of the design, the fine steps that make one coarse step and the 250 mV up to which the cell reads linearly, and nothing of the corner being run. It reads code 512, then steps two coarse codes toward zero until two windows inside the linear range give the coarse slope, and places the zero in the fine range of the nearest coarse code. The fine search then holds the coarse code and steps by the coarse slope over the ratio, or by the secant of its last two windows. It stops within 0.6 of a fine step, or where two neighbouring codes read on either side of zero, and runs at most ten windows. It keeps the code that read nearest zero. `doc/trim.rst` tells how the receiver runs the trim on silicon.
 
-The `pulse` deck holds a copy of the `lo_only` search, and `tests/test_pulse_bench.py` fails when the two differ. The residue is read at 7.50 ns, 1.00 ns after RST rises at the start of the next period, because the DC point has already cleared the outputs and a residue read in the first clear would pass with any switch. `make pulse`, which `make` runs, prints the bench's figures at tt on the schematic in about 7 s. The `residue_mismatch` row runs the `pulse` bench in 30 mismatch samples at every corner, and `lo_only_3sigma_wide` the LO-only row in 90 samples at ff_cold and ff_hot. In `signoff run` at commit 3ca1a33 the residue was at most 0.20 mV in any sample, and the output common mode at the end of the window lay within 1.154 to 1.247 V in the `pulse` samples and 1.179 to 1.232 V in the `lo_only` samples, for VCM = 1.2 V.
+Both trimming decks include the one search, `benches/trim_search.inc`, inside their `.control` sections, and `tests/test_pulse_bench.py` fails when either holds a search of its own. The residue is read at 7.50 ns, 1.00 ns after RST rises at the start of the next period, because the DC point has already cleared the outputs and a residue read in the first clear would pass with any switch. `make pulse`, which `make` runs, prints the bench's figures at tt on the schematic in about 7 s. The `residue_mismatch` row runs the `pulse` bench in 30 mismatch samples at every corner, and `lo_only_3sigma_wide` the LO-only row in 90 samples at ff_cold and ff_hot. In `signoff run` at commit 3ca1a33 the residue was at most 0.20 mV in any sample, and the output common mode at the end of the window lay within 1.154 to 1.247 V in the `pulse` samples and 1.179 to 1.232 V in the `lo_only` samples, for VCM = 1.2 V.
 
 The multiplier gain comes from four runs with 10 mV DC inputs on RF and LO in all four sign combinations. The output slope from 2.25 to 4.25 ns gives (s₊₊ − s₊₋ − s₋₊ + s₋₋)/4, so the offset and each input's own feedthrough cancel. The integral check (`nepcorr/analysis/integral.py`, the bench's `post` script) reads the waveforms of two runs with pulses of 30 mV peak and τm = 1.4 ns centred at 3.75 ns, once with RF as it is and once inverted. It integrates the applied v_RF·v_LO with numpy from 1.25 to 6.0 ns, scales it by the printed gain, and compares it with half the difference of the two outputs' change over the same span, which cancels the offset and the LO's own feedthrough. The pulses are wider than the signal's, so the check judges the integration and not the cell's bandwidth, and small, so they compress the multiplier by under 10% while they give at least 20 mV at every corner (`tests/test_pulse_bench.py` holds both on the schematic). A missing, truncated or garbled waveform, or a missing or garbled gain, fails the check.
 
@@ -164,7 +164,7 @@ The multiplier gain comes from four runs with 10 mV DC inputs on RF and LO in al
 | sign-off | `signoff run signoff/nepcorr.toml` | DRC in Magic's and KLayout's full rules, LVS, extraction, the specification rows and the planted faults |
 | guard rings | `make check-rings` | each cell holds exactly the tap rings that its primitive draws, every tap ring is a closed loop of tap with contacts up to met1, on VSS (p-tap) or VDD (n-tap), and every MOS diffusion sits inside a ring of its polarity |
 | deviceless LVS | `make check-empty-lvs` | each ring's extracted ports match its schematic, Magic traces its tap to the ring's supply port, and neither view holds a device, because `signoff`'s LVS refuses a schematic without devices |
-| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance, the MiM capacitance, the gm/ID tables, the pulse and the sizing code with its hand comparisons (among them the CMFB's fast loop against its gm with G held, the common-mode step against a DC point, and the joined outputs' difference current against a known current), the schematic and its netlist against the sizing, the benches' include, the `op` bench's decay fit, headroom and bias margin on plants and against the sizing at tt, the trim search on model plants, the trim studies' statistics, the noise study's window weighting against a resistor's thermal noise on a capacitor, the wait study's decks and its choice of the least wait, the integral check on synthetic waveforms with a rectangular product against its closed form, the pulse bench on a behavioural plant with cases just past each of its rows, the pulse bench's search against the `lo_only` one, and the integral check's pulses on the schematic at every corner |
+| unit tests | `.venv/bin/python -m pytest` | Tcl, SPICE, parameters, footprints, Magic's failure handling, the ring check, the switch's on-resistance, the MiM capacitance, the gm/ID tables, the pulse and the sizing code with its hand comparisons (among them the CMFB's fast loop against its gm with G held, the common-mode step against a DC point, and the joined outputs' difference current against a known current), the schematic and its netlist against the sizing, the benches' include, the `op` bench's decay fit, headroom and bias margin on plants and against the sizing at tt, the trim search on model plants, the trim studies' statistics, the noise study's window weighting against a resistor's thermal noise on a capacitor, the wait study's decks and its choice of the least wait, the integral check on synthetic waveforms with a rectangular product against its closed form, the pulse bench on a behavioural plant with cases just past each of its rows, the trimming decks' shared search, and the integral check's pulses on the schematic at every corner |
 | figures | `.venv/bin/python -m pytest -m after_signoff` | each footprint against sign-off's `area_um2`, and the pulse bench's peak (tt, ss_hot), residue (ss_cold), supply and gain (tt) against the sizing |
 
 The guard-ring check is `nepcorr/checks/rings.py`, in KLayout Python. It runs under `$PYTHON_EXE`, so set that to a Python with the `klayout` module. Each argument names a GDS and the rings that it must hold, as `python -m nepcorr list --rings --gds build/gds` prints them (for example `build/gds/reset_switch.gds=p,n` or `build/gds/mim_array.gds=none`). It prints one line for each ring and each MOS diffusion that it found and one for the count of rings, and fails on a missing or unreadable GDS, an argument without its rings, and a cell that holds more or fewer rings of either polarity than its primitive draws.
